@@ -1,0 +1,44 @@
+PYTHON_BASE ?= /usr/bin/python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+SIGNOFF ?= signoff
+JOBS ?= $(shell nproc)
+export TMPDIR := /tmp
+
+.PHONY: all demo test unit-test rtl-test generated check-generated signoff pending clean
+
+all: $(VENV)/done build/cosim/autreg_trim.vvp
+
+include rtl/Makefile.inc
+
+$(VENV)/done:
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet numpy pytest matplotlib
+	touch $@
+
+generated:
+	$(PYTHON_BASE) scripts/gen_output_cap.py circuits/output_cap.spice
+	$(PYTHON_BASE) scripts/gen_divider.py circuits/divider.spice
+
+check-generated:
+	mkdir -p build
+	$(PYTHON_BASE) scripts/gen_output_cap.py build/output_cap.spice
+	cmp build/output_cap.spice circuits/output_cap.spice
+	$(PYTHON_BASE) scripts/gen_divider.py build/divider.spice
+	cmp build/divider.spice circuits/divider.spice
+
+demo: all
+	$(SIGNOFF) sim signoff/autreg.toml regulation --corner tt --samples 0 --out build/demo
+	$(PYTHON) scripts/plot_regulation.py build/demo
+
+unit-test: $(VENV)/done check-generated
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	$(SIGNOFF) run signoff/autreg.toml -j $(JOBS)
+
+test: unit-test rtl-test
+	$(SHELL) scripts/run_signoff.sh $(SIGNOFF) $(JOBS)
+
+clean:
+	rm -rf build

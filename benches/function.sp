@@ -1,0 +1,46 @@
+* function: whole converter from enable, code 16, 0.5 mA
+.include ../circuits/autreg.spice
+
+.param vdd=3.3 vddl=1.8
+
+* input supply, board and package
+vsource vsource 0 {vdd}
+cboard vsource board_esr 1u
+rboard_esr board_esr 0 10m
+rpackage vsource vin_package 0.1
+lpackage vin_package vin 2n
+
+* logic supply
+vlogic vlogic 0 {vddl}
+rlogic vlogic vddl_package 1
+llogic vddl_package vddl 1n
+
+* logic drivers on the tester's own rail, 1 ns edges
+vclk_drive clk_drive 0 pulse(0 {vddl} 0 1n 1n 24n 50n)
+ven_drive en_drive 0 pulse(0 {vddl} 200n 1n 1n 1 2)
+vcode_high code_high 0 {vddl}
+xbclk clk_drive 0 0 vlogic vlogic clk sky130_fd_sc_hd__buf_2
+xben en_drive 0 0 vlogic vlogic en sky130_fd_sc_hd__buf_2
+xbsel 0 0 0 vlogic vlogic sel_ref sky130_fd_sc_hd__buf_2
+xbt4 code_high 0 0 vlogic vlogic t4 sky130_fd_sc_hd__buf_2
+xbt3 0 0 0 vlogic vlogic t3 sky130_fd_sc_hd__buf_2
+xbt2 0 0 0 vlogic vlogic t2 sky130_fd_sc_hd__buf_2
+xbt1 0 0 0 vlogic vlogic t1 sky130_fd_sc_hd__buf_2
+xbt0 0 0 0 vlogic vlogic t0 sky130_fd_sc_hd__buf_2
+xbdecision decision 0 0 vlogic vlogic decision_seen sky130_fd_sc_hd__buf_2
+
+* reference and trim input
+vreference reference 0 0.9
+rreference reference vref 10k
+vtrim trim_source 0 1.35
+rtrim trim_source trim_ref 100
+
+* load: 0.5 mA with a 10 ns edge after enable
+iload vout 0 pulse(0 0.5m 300n 10n 10n 1 2)
+
+xdut vin vout 0 vddl clk en vref trim_ref sel_ref t4 t3 t2 t1 t0 decision autreg
+
+.tran 0.1n 4u 0 0.5n
+.meas tran valley_v min v(vout) from=3u to=4u
+.meas tran peak_v max v(vout) from=3u to=4u
+.end

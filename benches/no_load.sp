@@ -1,0 +1,55 @@
+* no_load: both supplies over one whole skip period, no load current
+.include ../circuits/autreg.spice
+
+.param vdd=3.3 vddl=1.8
+
+* input supply, board and package
+vsource vsource 0 {vdd}
+cboard vsource board_esr 1u
+rboard_esr board_esr 0 10m
+rpackage vsource vin_package 0.1
+lpackage vin_package vin 2n
+
+* logic supply
+vlogic vlogic 0 {vddl}
+rlogic vlogic vddl_package 1
+llogic vddl_package vddl 1n
+
+* logic drivers on the tester's own rail, 1 ns edges
+vclk_drive clk_drive 0 pulse(0 {vddl} 20n 1n 1n 24n 50n)
+vcode_high code_high 0 {vddl}
+xbclk clk_drive 0 0 vtester vtester clk sky130_fd_sc_hd__buf_2
+xben code_high 0 0 vtester vtester en sky130_fd_sc_hd__buf_2
+xbsel 0 0 0 vtester vtester sel_ref sky130_fd_sc_hd__buf_2
+xbt4 code_high 0 0 vtester vtester t4 sky130_fd_sc_hd__buf_2
+xbt3 0 0 0 vtester vtester t3 sky130_fd_sc_hd__buf_2
+xbt2 0 0 0 vtester vtester t2 sky130_fd_sc_hd__buf_2
+xbt1 0 0 0 vtester vtester t1 sky130_fd_sc_hd__buf_2
+xbt0 0 0 0 vtester vtester t0 sky130_fd_sc_hd__buf_2
+xbdecision decision 0 0 vtester vtester decision_seen sky130_fd_sc_hd__buf_2
+vtester vtester 0 {vddl}
+
+* reference and trim input
+vreference reference 0 0.9
+rreference reference vref 10k
+vtrim trim_source 0 1.35
+rtrim trim_source trim_ref 100
+
+xdut vin vout 0 vddl clk en vref trim_ref sel_ref t4 t3 t2 t1 t0 decision autreg
+
+* start just under the code-16 threshold, so the first clock pulses and the skip period follows
+.ic v(vout)=1.345 v(xdut.xpower.ct)=1.345 v(xdut.xpower.cb)=0
+
+.tran 0.2n 32u 0 1n
+.control
+run
+meas tran first_pulse when v(xdut.g2)=1.65 rise=1
+meas tran second_pulse when v(xdut.g2)=1.65 rise=2
+let period = second_pulse - first_pulse
+meas tran input_energy integ 'v(vin)*i(lpackage)' from=first_pulse to=second_pulse
+meas tran logic_energy integ 'v(vddl)*i(llogic)' from=first_pulse to=second_pulse
+let power_uw = 1e6 * (input_energy + logic_energy) / period
+let skip_period_us = 1e6 * period
+print power_uw skip_period_us
+.endc
+.end

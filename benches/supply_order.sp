@@ -1,0 +1,49 @@
+* supply_order: vin before vddl and vddl before vin, with en low and the clock idle
+.include ../circuits/autreg.spice
+
+.param vdd=3.3 vddl=1.8
+
+* order a: vin at 0 to 1 us, vddl at 5 to 6 us
+vsource_a vsource_a 0 pwl(0 0 1u {vdd})
+rpackage_a vsource_a vin_package_a 0.1
+lpackage_a vin_package_a vin_a 2n
+vlogic_a vlogic_a 0 pwl(0 0 5u 0 6u {vddl})
+rlogic_a vlogic_a vddl_a 1
+
+* order b: vddl at 0 to 1 us, vin at 5 to 6 us
+vsource_b vsource_b 0 pwl(0 0 5u 0 6u {vdd})
+rpackage_b vsource_b vin_package_b 0.1
+lpackage_b vin_package_b vin_b 2n
+vlogic_b vlogic_b 0 pwl(0 0 1u {vddl})
+rlogic_b vlogic_b vddl_b 1
+
+* tester cells idle and low, on the logic rail of each order
+xbclk_a 0 0 0 vlogic_a vlogic_a clk_a sky130_fd_sc_hd__buf_2
+xben_a 0 0 0 vlogic_a vlogic_a en_a sky130_fd_sc_hd__buf_2
+xbsel_a 0 0 0 vlogic_a vlogic_a sel_a sky130_fd_sc_hd__buf_2
+xbcode_a 0 0 0 vlogic_a vlogic_a code_a sky130_fd_sc_hd__buf_2
+xbclk_b 0 0 0 vlogic_b vlogic_b clk_b sky130_fd_sc_hd__buf_2
+xben_b 0 0 0 vlogic_b vlogic_b en_b sky130_fd_sc_hd__buf_2
+xbsel_b 0 0 0 vlogic_b vlogic_b sel_b sky130_fd_sc_hd__buf_2
+xbcode_b 0 0 0 vlogic_b vlogic_b code_b sky130_fd_sc_hd__buf_2
+
+* reference and trim input
+vreference reference 0 0.9
+rreference_a reference vref_a 10k
+rreference_b reference vref_b 10k
+vtrim trim_source 0 1.35
+rtrim_a trim_source trim_a 100
+rtrim_b trim_source trim_b 100
+
+* a small standing load, as the core's leakage
+rload_a vout_a 0 100k
+rload_b vout_b 0 100k
+
+xdut_a vin_a vout_a 0 vddl_a clk_a en_a vref_a trim_a sel_a code_a code_a code_a code_a code_a decision_a autreg
+xdut_b vin_b vout_b 0 vddl_b clk_b en_b vref_b trim_b sel_b code_b code_b code_b code_b code_b decision_b autreg
+
+.tran 1n 8u 0 20n
+.meas tran vout_peak_a max v(vout_a) from=0 to=8u
+.meas tran vout_peak_b max v(vout_b) from=0 to=8u
+.meas tran vout_peak_mv param='1e3*max(vout_peak_a, vout_peak_b)'
+.end

@@ -1,0 +1,119 @@
+* gate driver: level shifters and tapered drivers on vin
+.subckt gate_driver vin vddl vss ph1 ph2 soft g1 g2 g3 g3s g4
+
+* vddl detector
+* With vin up and vddl below about 1.1 V, the level shifters have no defined input, so hold
+* forces every switch off (g1 at vin, the rest at 0). The detector pull-up has its gate on
+* vddl, which leaves it well under 1 uA once vddl is valid and costs nothing at vddl = 0.
+* long and narrow to keep the static current small
+xdetect_p detect vddl vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* two in series to raise the trip point above one threshold
+xdetect_n1 detect vddl detect_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xdetect_n2 detect_mid vddl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+
+* hold buffer
+* minimum, it only squares up the slow detector node
+xhold_ap detect_b detect vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xhold_an detect_b detect vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6
+* drives the five hold gates, 10 um in all
+xhold_bp hold detect_b vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xhold_bn hold detect_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
+
+* channel inputs on vddl
+* every channel has the same nand and inverter, so the phase paths see the same delay
+xsoft_inv soft vss vss vddl vddl soft_b sky130_fd_sc_hd__inv_1
+xin1 ph1 vddl vss vss vddl vddl in1_b sky130_fd_sc_hd__nand2_2
+xin2 ph1 vddl vss vss vddl vddl in2_b sky130_fd_sc_hd__nand2_2
+xin3 ph2 soft_b vss vss vddl vddl in3_b sky130_fd_sc_hd__nand2_2
+xin3s ph2 vddl vss vss vddl vddl in3s_b sky130_fd_sc_hd__nand2_2
+xin4 ph2 vddl vss vss vddl vddl in4_b sky130_fd_sc_hd__nand2_2
+xin1_inv in1_b vss vss vddl vddl in1 sky130_fd_sc_hd__inv_2
+xin2_inv in2_b vss vss vddl vddl in2 sky130_fd_sc_hd__inv_2
+xin3_inv in3_b vss vss vddl vddl in3 sky130_fd_sc_hd__inv_2
+xin3s_inv in3s_b vss vss vddl vddl in3s sky130_fd_sc_hd__inv_2
+xin4_inv in4_b vss vss vddl vddl in4 sky130_fd_sc_hd__inv_2
+
+* level shifters
+* 8 um pull-downs against 2 um cross-coupled pfets, so that 1.71 V of input wins at ss_cold;
+* 2 um hold pull-downs outweigh a pfet holding the wrong state. The drivers take ls_b,
+* whose falling edge is the fast one, so every switch turns off on the fast edge.
+xls1_na ls1 in1 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xls1_nb ls1_b in1_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xls1_pa ls1 ls1_b vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xls1_pb ls1_b ls1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xls1_hold ls1_b hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+
+xls2_na ls2 in2 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xls2_nb ls2_b in2_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xls2_pa ls2 ls2_b vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xls2_pb ls2_b ls2 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xls2_hold ls2_b hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+
+xls3_na ls3 in3 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xls3_nb ls3_b in3_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xls3_pa ls3 ls3_b vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xls3_pb ls3_b ls3 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xls3_hold ls3_b hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+
+xls3s_na ls3s in3s vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xls3s_nb ls3s_b in3s_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xls3s_pa ls3s ls3s_b vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xls3s_pb ls3s_b ls3s vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xls3s_hold ls3s_b hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+
+xls4_na ls4 in4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xls4_nb ls4_b in4_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xls4_pa ls4 ls4_b vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xls4_pb ls4_b ls4 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xls4_hold ls4_b hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+
+* g1 driver
+* Three stages, so that s1 turns off on the fast shifter edge. The 64 um pfet turns s1 off
+* quickly; the 16 um nfet turns it on after s2, because s1 first pulls ct and cb down
+* through its own gate overlap while cb still floats.
+xd1a_p d1a ls1_b vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xd1a_n d1a ls1_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+xd1b_p d1b d1a vin vin sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xd1b_n d1b d1a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xd1c_p g1 d1b vin vin sky130_fd_pr__pfet_g5v0d10v5 w=64 l=0.5 ad=18.6 as=18.6 pd=129 ps=129
+xd1c_n g1 d1b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=33 ps=33
+
+* g2 driver
+* 48 um pfet so that s2 turns on ahead of s1 and holds cb at vout; 36 um nfet for a fast turn-off
+xd2a_p d2a ls2_b vin vin sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xd2a_n d2a ls2_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xd2b_p g2 d2a vin vin sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 ad=13.9 as=13.9 pd=97 ps=97
+xd2b_n g2 d2a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=36 l=0.5 ad=10.4 as=10.4 pd=73 ps=73
+
+* g3 driver
+* 36 um nfet so that s3 is off before s4 lets go of cb; 36 um pfet keeps s3 on after s4
+xd3a_p d3a ls3_b vin vin sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xd3a_n d3a ls3_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6
+xd3b_p g3 d3a vin vin sky130_fd_pr__pfet_g5v0d10v5 w=36 l=0.5 ad=10.4 as=10.4 pd=73 ps=73
+xd3b_n g3 d3a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=36 l=0.5 ad=10.4 as=10.4 pd=73 ps=73
+
+* g3s driver
+* sized for the 20 um segment, about one twentieth of the others
+xd3sa_p d3sa ls3s_b vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xd3sa_n d3sa ls3s_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6
+xd3sb_p g3s d3sa vin vin sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.6 ps=6.6
+xd3sb_n g3s d3sa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+
+* g4 driver
+* Cb floats whenever s4 is off, and the gate edges of s1 and s3 couple into it. The 48 um
+* pfet turns s4 on before s3 and the 24 um nfet turns it off after s3.
+xd4a_p d4a ls4_b vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xd4a_n d4a ls4_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xd4b_p g4 d4a vin vin sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 ad=13.9 as=13.9 pd=97 ps=97
+xd4b_n g4 d4a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 ad=7 as=7 pd=49 ps=49
+
+* estimated wire loads
+* gate lines of about 150 um from driver to switch
+cwire_g1 g1 vss 40f
+cwire_g2 g2 vss 40f
+cwire_g3 g3 vss 40f
+cwire_g3s g3s vss 20f
+cwire_g4 g4 vss 40f
+cwire_ph1 ph1 vss 15f
+cwire_ph2 ph2 vss 15f
+.ends gate_driver

@@ -1,0 +1,129 @@
+AUTREG design review
+====================
+
+The plan was reviewed twice by readers who had only the specification and the plan, and who worked
+concrete cases through it by hand. Nothing was simulated in either review. The table keeps each
+failing case that held for the plan, its severity, the change made and the bench, row or run that
+covers it now. Rows marked open are listed in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A 2 uA divider leaves 150 kohm behind the tap, so its time constant with the comparator and
+       selector is 4 to 14 ns. Valleys land 2 to 5 mV low at 1 mA and a SAR decision can read a
+       moving tap. A capacitive divider cannot follow the code.
+     - serious
+     - The string carries 8 to 12 uA (about 135 kohm), has no capacitive divider, and the tap
+       time constant is held under 2.5 ns at ss_cold. The trim logic holds every trial code for
+       two clocks.
+     - ``trim.tap_error_mv`` at every corner, own row ``tap_settling`` (at most 1 mV)
+   * - R2
+     - From enable at 3.6 V and ff_cold the first phase-2 intervals drive cb toward -2.5 V, and
+       the S2 and S4 drains clamp it near -0.8 V with peaks near 200 mA.
+     - serious
+     - Soft start: S3 is split into a 20 um segment and a 360 um main segment, and only the
+       segment conducts in phase 2 until soft start ends. S4 is sized at about half of S3's
+       resistance, so cb also stays up in steady phase 2 at 3.6 V.
+     - ``regulation.cb_min_v`` at every corner and both inputs, own row ``cb_floor``
+       (at least -0.3 V)
+   * - R3
+     - At ff_cold, 1 mA, with mismatch, rounding, droop, drift and tap lag put the valley at
+       1.319 to 1.323 V, on or under the 1.32 V row.
+     - serious
+     - The tap lag is cut by R1 and the run code is the found code plus four.
+     - rows ``regulation_low`` and ``regulation_high`` at every corner, and their mismatch rows
+   * - R4
+     - The sampled rows and the no-load run could make CI three times its plan.
+     - serious (count not confirmed)
+     - The sampled rows run at the typical corner only. A mismatch run of the regulation bench
+       skips the load step, and the divider current shortens the no-load skip period.
+     - wall time of each configuration, printed by ``.ci/run`` and kept in the README
+   * - R5
+     - Ripple at ff_cold, 3.6 V with a 170 pF flying capacitor and 0.2 ohm of output capacitor
+       resistance comes to about 140 mV against 150 mV.
+     - minor
+     - C_fly is 150 pF (25 units of 6 pF) and C_out 2.5 nF, a ratio of 0.06. The kit's MIM model
+       carries no plate resistance, so the output capacitor's series resistance is not simulated
+       until it is extracted.
+     - row ``ripple`` at every corner and both inputs
+   * - R6
+     - With incomplete transfer and 4 pF of switched and plate capacitance the efficiency at
+       3.0 V, ss_hot is 64 to 67%.
+     - minor
+     - Full loss table in the plan. The first-cut switches alone exceed the 2.0 pF budget of
+       switched gate capacitance, see the design notes.
+     - row ``efficiency`` at every corner and both inputs
+   * - R7
+     - Steps were checked only at codes 0, 31 and beside the result.
+     - minor
+     - The trim bench solves the divider ratio at all 32 codes in every sample and takes the
+       steps from adjacent ratios.
+     - row ``trim_step``
+   * - R8
+     - Timing budgets were set at ss_cold only, while the thick-oxide drivers are slowest hot.
+     - minor
+     - Dead time of 1 to 3 ns and at most 5 ns from decision to phase 1 at every corner.
+     - open: the drawn blocks' own bench, listed as pending
+   * - R9
+     - A thin-oxide NMOS tap selector has no overdrive at ss_cold and 1.71 V.
+     - minor
+     - Transmission-gate selector, at least 0.3 V of overdrive there.
+     - ``trim.tap_error_mv`` at ss_cold
+   * - R10
+     - The reference talk prints the duty-cycle factor of the output resistance inverted.
+     - minor
+     - The plan and the model use the corrected form.
+     - open: the model is not built yet
+   * - R11
+     - The first pulses after enable peak near 200 mA at ff_cold.
+     - minor
+     - Soft start of R2.
+     - ``regulation.startup_peak_ma`` at every corner and both inputs
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - With vin up and vddl at 0 V every cross-coupled level shifter is undefined, and S1 with
+       S3 on would put vin on the core rail.
+     - serious
+     - A hold-off on vin in the gate driver keeps every switch off until vddl is valid.
+     - bench ``supply_order``, both orders
+   * - S2
+     - A code written back through the load port could get the four-code offset twice or not
+       at all.
+     - serious
+     - The stored code is the final ``trim[4:0]``, loaded with nothing added.
+     - Icarus testbench (trim, read, reset, reload, compare); the regulation bench reloads the
+       code read after its own search
+   * - S3
+     - Soft start that ends only on a skipped cycle may never end at ss_hot, 3.0 V and 1 mA.
+     - serious
+     - Soft start also ends a fixed number of clocks after enable.
+     - ``regulation.soft_release_us`` at every corner and both inputs
+   * - S4
+     - Pulses lock to the clock, so loads of 0.1 and 1 mA alone can miss the worst valley and
+       ripple in between.
+     - minor
+     - The regulation bench ramps the load slowly from 1 to 0.8 mA and takes its valleys and
+       pulse-to-pulse ripple into the reported extremes.
+     - rows ``regulation_low``, ``regulation_high`` and ``ripple``

@@ -1,0 +1,24 @@
+IVERILOG ?= iverilog
+VVP ?= vvp
+
+TRIM_RTL := rtl/autreg_trim.sv
+TRIM_COSIM_RTL := $(TRIM_RTL) rtl/autreg_trim_cosim.sv
+TRIM_TESTBENCH := tests/rtl/autreg_trim_tb.sv
+
+# ngspice's Icarus link takes the single top module's ports as the d_cosim
+# pins, so the wrapper is named as the top explicitly.
+build/cosim/autreg_trim.vvp: $(TRIM_COSIM_RTL)
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s autreg_trim_cosim -o $@ $(TRIM_COSIM_RTL)
+
+build/rtl/autreg_trim_tb.vvp: $(TRIM_COSIM_RTL) $(TRIM_TESTBENCH)
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s autreg_trim_tb -o $@ $(TRIM_COSIM_RTL) $(TRIM_TESTBENCH)
+
+# vvp -N exits with 1 on $stop, which the testbench calls on any failure.
+# The last line is checked too, so a crash or a missing summary also fails.
+.PHONY: rtl-test
+rtl-test: build/rtl/autreg_trim_tb.vvp build/cosim/autreg_trim.vvp
+	$(VVP) -N build/rtl/autreg_trim_tb.vvp > build/rtl/autreg_trim_tb.log 2>&1; \
+	status=$$?; cat build/rtl/autreg_trim_tb.log; \
+	test $$status -eq 0 && tail -n 1 build/rtl/autreg_trim_tb.log | grep -Eq '^logic: [0-9]+ passed, 0 failed$$'

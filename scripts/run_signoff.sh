@@ -1,0 +1,25 @@
+#!/usr/bin/env bash
+# runs signoff whole on every configuration in signoff/, then prints the pending list and the times
+set -u
+signoff_command=${1:-signoff}
+jobs=${2:-$(nproc)}
+status=0
+times=()
+
+for config in signoff/*.toml; do
+  case "$config" in *.limits.toml) continue ;; esac
+  start=$(date +%s)
+  "$signoff_command" run "$config" -j "$jobs"
+  result=$?
+  end=$(date +%s)
+  times+=("$config: $((end - start)) s, exit $result")
+  [ "$result" -eq 0 ] || status=1
+done
+
+echo
+echo "pending (signoff/pending), printed whole:"
+if [ -f signoff/pending ]; then cat signoff/pending; else echo "(none)"; fi
+echo
+echo "wall time of each configuration:"
+printf '%s\n' "${times[@]}"
+exit $status

@@ -1,0 +1,99 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+import regulation  # noqa: E402
+
+STEP = 1e-9
+RISE = 0.08
+ENABLE = 0.19e-6
+
+
+def pulse_train(ramp=(1.34,)):
+    """(start, valley) of every pulse of a made-up full run; the ramp's valleys cycle through ramp."""
+    pulses = [(0.25e-6 + 50e-9 * index, 0.2 + 1.11 * index / 39) for index in range(40)]
+    pulses += [(2.3e-6 + 200e-9 * index, 1.345) for index in range(16)]
+    pulses += [(5.6e-6 + 250e-9 * index, ramp[index % len(ramp)]) for index in range(8)]
+    pulses += [(7.8e-6 + 1.5e-6 * index, 1.36) for index in range(4)]
+    pulses += [(12.6e-6 + 200e-9 * index, 1.32 if index == 0 else 1.345) for index in range(5)]
+    return pulses
+
+
+def synthetic(efficiency=0.7, vdd=3.3, ramp=(1.34,)):
+    time = np.arange(0, regulation.FULL["stop"] + STEP / 2, STEP)
+    vout = np.zeros_like(time)
+    gate = np.zeros_like(time)
+    train = pulse_train(ramp) + [(time[-1] + STEP, 1.345)]
+    for (start, low), (end, next_low) in zip(train[:-1], train[1:]):
+        part = (time >= start) & (time < end)
+        phase = time[part] - start
+        top = low + RISE
+        vout[part] = np.where(phase < 5e-9, low + RISE * phase / 5e-9, top + (next_low - top) * (phase - 5e-9) / (end - start - 5e-9))
+        gate[part] = np.where(phase < 20e-9, vdd, 0.0)
+    load = np.interp(time, *zip(*regulation.FULL["load"])) * 1e-3
+    vin = np.full_like(time, vdd)
+    return {
+        "time": time, "v(vout)": vout, "v(xdut.g2)": gate, "v(en)": np.where(time > ENABLE, 1.8, 0.0),
+        "v(vddl)": np.full_like(time, 1.8), "i(llogic)": np.zeros_like(time), "v(vin)": vin,
+        "i(lpackage)": vout * load / (efficiency * vin), "i(vsense)": load,
+        "v(xdut.xpower.cb)": np.where(time > 1e-6, -0.12, -0.25),
+        "v(xdut.soft)": np.where(time < 1.5e-6, 1.8, 0.0),
+    }
+
+
+def test_known_answer():
+    result = regulation.figures(synthetic(), regulation.FULL, 3.3)
+    assert result["valley_min_v"] == pytest.approx(1.34, abs=1e-4)
+    assert result["valley_max_v"] == pytest.approx(1.36, abs=1e-4)
+    assert result["ripple_1ma_mv"] == pytest.approx(1e3 * RISE, abs=0.5)
+    assert result["efficiency_pct"] == pytest.approx(70.0, abs=0.01)
+    assert result["undershoot_mv"] == pytest.approx(40.0, abs=0.5)
+    assert result["cb_min_v"] == pytest.approx(-0.25)
+    assert result["pulse_rate_1ma_mhz"] == pytest.approx(5.0, rel=1e-3)
+    assert result["soft_release_us"] == pytest.approx(1.5 - 0.19, abs=0.01)
+    first_good = next(start for start, low in pulse_train() if low >= 1.32)
+    assert result["startup_us"] == pytest.approx(1e6 * (first_good - ENABLE), abs=0.01)
+
+
+@pytest.mark.parametrize("ramp", [(1.34, 1.35), (1.35, 1.34)])
+def test_ripple_counts_lower_neighbour(ramp):
+    result = regulation.figures(synthetic(ramp=ramp), regulation.FULL, 3.3)
+    assert result["ripple_max_mv"] == pytest.approx(1e3 * (RISE + 0.01), abs=0.2)
+    assert result["valley_min_v"] == pytest.approx(1.34, abs=1e-4)
+    assert regulation.figures(synthetic(), regulation.FULL, 3.3)["ripple_max_mv"] == pytest.approx(1e3 * RISE, abs=0.2)
+
+
+def test_efficiency_scales():
+    assert regulation.figures(synthetic(0.35), regulation.FULL, 3.3)["efficiency_pct"] == pytest.approx(35.0, abs=0.01)
+
+
+def test_missing_vector_fails():
+    vectors = synthetic()
+    del vectors["i(llogic)"]
+    with pytest.raises(measure.MeasureError):
+        regulation.figures(vectors, regulation.FULL, 3.3)
+
+
+def test_soft_start_never_ending_fails():
+    vectors = synthetic()
+    vectors["v(xdut.soft)"] = np.where(vectors["time"] > ENABLE, 1.8, 0.0)
+    with pytest.raises(measure.MeasureError):
+        regulation.figures(vectors, regulation.FULL, 3.3)
+
+
+def test_no_pulses_fails():
+    vectors = synthetic()
+    vectors["v(xdut.g2)"] = np.zeros_like(vectors["time"])
+    with pytest.raises(measure.MeasureError):
+        regulation.figures(vectors, regulation.FULL, 3.3)
+
+
+def test_enable_twice_fails():
+    vectors = synthetic()
+    vectors["v(en)"] = np.where((vectors["time"] > ENABLE) & (vectors["time"] < 1e-6) | (vectors["time"] > 2e-6), 1.8, 0.0)
+    with pytest.raises(measure.MeasureError):
+        regulation.figures(vectors, regulation.FULL, 3.3)
