@@ -86,9 +86,9 @@ def valleys(time, vout, pulses, before, after):
     return np.array(times), np.array(values)
 
 
-def pulses_inside(pulses, start, stop):
+def pulses_inside(pulses, start, stop, least=3):
     inside = pulses[(pulses >= start) & (pulses <= stop)]
-    if len(inside) < 3:
+    if len(inside) < least:
         raise MeasureError(f"only {len(inside)} pulses between {start * 1e6:.3f} and {stop * 1e6:.3f} us")
     return inside
 

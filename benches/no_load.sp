@@ -40,14 +40,16 @@ xdut vin vout 0 vddl clk en vref trim_ref sel_ref t4 t3 t2 t1 t0 decision autreg
 * start just under the code-16 threshold, so the first clock pulses and the skip period follows
 .ic v(vout)=1.345 v(xdut.xpower.ct)=1.345 v(xdut.xpower.cb)=0
 
-.tran 0.2n 32u 0 1n
+.tran 0.2n 20u 0 1n
 .control
 run
 meas tran first_pulse when v(xdut.g2)=1.65 rise=1
 meas tran second_pulse when v(xdut.g2)=1.65 rise=2
 let period = second_pulse - first_pulse
-meas tran input_energy integ 'v(vin)*i(lpackage)' from=first_pulse to=second_pulse
-meas tran logic_energy integ 'v(vddl)*i(llogic)' from=first_pulse to=second_pulse
+let input_power = v(vin) * i(lpackage)
+let logic_power = v(vddl) * i(llogic)
+meas tran input_energy integ input_power from=$&first_pulse to=$&second_pulse
+meas tran logic_energy integ logic_power from=$&first_pulse to=$&second_pulse
 let power_uw = 1e6 * (input_energy + logic_energy) / period
 let skip_period_us = 1e6 * period
 print power_uw skip_period_us

@@ -14,31 +14,32 @@ import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CLOCK_PERIOD = 50e-9
-TRIM_TIME = 1.0e-6
+TRIM_TIME = 0.75e-6
 ENABLE_AT = 0.2e-6
 VALLEY_FLOOR = 1.32
+SAME_SAMPLE = 1e-5
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
                     r"unable to open|cannot open|could not find|mismatched xspice", re.I | re.M)
 
 # load sequence of the full run: (time, mA); a mismatch sample starts from initial conditions near
 # regulation and skips start-up and the load step, since its rows read only the valleys
 FULL = {
-    "load": [(0, 0), (ENABLE_AT, 0), (ENABLE_AT + 10e-9, 1.0), (5.5e-6, 1.0), (7.5e-6, 0.8),
-             (7.51e-6, 0.1), (12.5e-6, 0.1), (12.51e-6, 1.0), (13.5e-6, 1.0)],
-    "stop": 13.5e-6,
+    "load": [(0, 0), (ENABLE_AT, 0), (ENABLE_AT + 10e-9, 1.0), (4.6e-6, 1.0), (5.8e-6, 0.8),
+             (5.81e-6, 0.1), (9.1e-6, 0.1), (9.11e-6, 1.0), (9.8e-6, 1.0)],
+    "stop": 9.8e-6,
     "initial": None,
-    "steady_1ma": (4.0e-6, 5.5e-6),
-    "ramp": (5.5e-6, 7.5e-6),
-    "steady_0ma1": (8.0e-6, 12.5e-6),
-    "step_at": 12.5e-6,
+    "steady_1ma": (3.8e-6, 4.6e-6),
+    "ramp": (4.6e-6, 5.8e-6),
+    "steady_0ma1": (6.1e-6, 9.1e-6),
+    "step_at": 9.1e-6,
 }
 SHORT = {
-    "load": [(0, 0), (ENABLE_AT, 0), (ENABLE_AT + 10e-9, 1.0), (2.2e-6, 1.0), (2.21e-6, 0.1), (7.0e-6, 0.1)],
-    "stop": 7.0e-6,
+    "load": [(0, 0), (ENABLE_AT, 0), (ENABLE_AT + 10e-9, 1.0), (1.0e-6, 1.0), (1.01e-6, 0.1), (3.6e-6, 0.1)],
+    "stop": 3.6e-6,
     "initial": 1.37,
-    "steady_1ma": (0.8e-6, 2.2e-6),
+    "steady_1ma": (0.4e-6, 1.0e-6),
     "ramp": None,
-    "steady_0ma1": (2.6e-6, 7.0e-6),
+    "steady_0ma1": (1.2e-6, 3.6e-6),
     "step_at": None,
 }
 
@@ -51,88 +52,99 @@ def setting(name, default=None):
 
 
 def pwl(points):
-    return " ".join(f"{time:.6g} {{{value * 1e-3:.6g}*load_scale}}" for time, value in points)
+    return " ".join(f"{time:.6g} {value * 1e-3:.6g}" for time, value in points)
 
 
-def deck(plan, phase, vdd, temp, vddl, code, header, netlist, logic):
-    """One netlist for both processes, so that a mismatch sample draws the same in each. The trim
-    process runs the search at 27 C and 3.3 V; the run process reloads its code at the corner."""
-    half = vddl / 2
-    if phase == "trim":
-        values = f"input_level=3.3 start_level={vddl} load_level=0 load_scale=0"
-        control = f"""option temp=27
-tran 0.2n {TRIM_TIME:.4g} 0 1n
-let last = length(v(t4)) - 1
-let found = (v(t4)[last] gt {half}) * 16 + (v(t3)[last] gt {half}) * 8 + (v(t2)[last] gt {half}) * 4
-let found = found + (v(t1)[last] gt {half}) * 2 + (v(t0)[last] gt {half})
-let done_level = v(trim_done)[last]
-print found done_level"""
-    else:
-        values = f"input_level={vdd} start_level=0 load_level={vddl} load_scale=1 " + " ".join(
-            f"code{bit}={(code >> bit) & 1}" for bit in range(5))
-        if plan["initial"]:
-            values += f" initial_level={plan['initial']}"
-        control = f"""set filetype=binary
-option temp={temp}
-tran 0.2n {plan["stop"]:.4g} 0 1n
-write regulation.raw"""
-    return f"""* regulation bench
-.include "{header}"
-.include "{netlist}"
-.include "{ROOT}/circuits/autreg.spice"
-{logic}
-
-.param vddl={vddl} input_level=3.3 load_scale=0 start_level={vddl} load_level=0
-.param code4=0 code3=0 code2=0 code1=0 code0=0 initial_level=0
-.param {values}
-
-* the trim logic's cells name their ground vss
+def sources(vddl, start_level, load_level, code):
+    return f"""* the trim logic's cells name their ground vss
 vground vss 0 0
 
-* input supply, board and package
-vsource vsource 0 {{input_level}}
-cboard vsource board_esr 1u
-rboard_esr board_esr 0 10m
-rpackage vsource vin_package 0.1
-lpackage vin_package vin 2n
-
 * logic supply
-vlogic vlogic 0 {{vddl}}
+vlogic vlogic 0 {vddl}
 rlogic vlogic vddl_package 1
 llogic vddl_package vddl 1n
-vtester vtester 0 {{vddl}}
+vtester vtester 0 {vddl}
 
 * clock from the tester, 1 ns edges
-vclk_drive clk_drive 0 pulse(0 {{vddl}} 10n 1n 1n 24n 50n)
+vclk_drive clk_drive 0 pulse(0 {vddl} 10n 1n 1n 24n 50n)
 xbclk clk_drive 0 0 vtester vtester clk sky130_fd_sc_hd__buf_2
 
-* trim logic controls: trim in the first run, reload of the stored code in the second
-vrst trim_rst_n 0 pwl(0 0 40n 0 41n {{vddl}})
-vstart trim_start 0 pwl(0 0 80n 0 81n {{start_level}} 130n {{start_level}} 131n 0)
-vload trim_load 0 pwl(0 0 {ENABLE_AT - 40e-9:.4g} 0 {ENABLE_AT - 39e-9:.4g} {{load_level}})
-vcode4 trim_code4 0 {{code4*vddl}}
-vcode3 trim_code3 0 {{code3*vddl}}
-vcode2 trim_code2 0 {{code2*vddl}}
-vcode1 trim_code1 0 {{code1*vddl}}
-vcode0 trim_code0 0 {{code0*vddl}}
+* trim logic controls: search, or reload of the stored code
+vrst trim_rst_n 0 pwl(0 0 40n 0 41n {vddl})
+vstart trim_start 0 pwl(0 0 80n 0 81n {start_level} 130n {start_level} 131n 0)
+vload trim_load 0 pwl(0 0 {ENABLE_AT - 40e-9:.4g} 0 {ENABLE_AT - 39e-9:.4g} {load_level})
+""" + "\n".join(f"vcode{bit} trim_code{bit} 0 {vddl * ((code >> bit) & 1):g}" for bit in (4, 3, 2, 1, 0)) + """
 
 * reference and trim input
 vreference reference 0 0.9
 rreference reference vref 10k
 vtrim trim_source 0 1.35
 rtrim trim_source trim_ref 100
+"""
+
+
+def search_deck(vddl, initial, header, netlist, logic):
+    """The search at 27 C and 3.3 V needs only the divider, the comparator and the logic. They are
+    placed in the order that the top level places them, after the same cells, so that a mismatch
+    sample draws them alike in both processes; the first tap ratio is compared to show it."""
+    half = vddl / 2
+    return f"""* regulation bench, trim search
+.include "{header}"
+.include "{netlist}"
+{logic}
+{sources(vddl, vddl, 0, 0)}
+vout_source vout_source 0 {initial or 1.35}
+rout_source vout_source vout 100
+xdivider vddl 0 vout trim_ref sel_ref t4 t3 t2 t1 t0 tap divider
+xcomparator vddl 0 clk tap vref pulse decision comparator
+cwire_tap tap 0 5f
+cpulse_load pulse 0 10f
+
+.save v(tap) v(vout) v(t4) v(t3) v(t2) v(t1) v(t0) v(trim_done)
+.control
+option temp=27
+tran 0.2n {TRIM_TIME:.4g} 0 1n
+let initial_ratio = v(tap)[0] / v(vout)[0]
+let last = length(v(t4)) - 1
+let found = (v(t4)[last] gt {half}) * 16 + (v(t3)[last] gt {half}) * 8 + (v(t2)[last] gt {half}) * 4
+let found = found + (v(t1)[last] gt {half}) * 2 + (v(t0)[last] gt {half})
+let done_level = v(trim_done)[last]
+print found done_level initial_ratio
+.endc
+.end
+"""
+
+
+def run_deck(plan, vdd, temp, vddl, code, header, netlist, logic):
+    initial = plan["initial"] or 0
+    return f"""* regulation bench, load sequence
+.include "{header}"
+.include "{netlist}"
+.include "{ROOT}/circuits/autreg.spice"
+{logic}
+{sources(vddl, 0, vddl, code)}
+* input supply, board and package
+vsource vsource 0 {vdd}
+cboard vsource board_esr 1u
+rboard_esr board_esr 0 10m
+rpackage vsource vin_package 0.1
+lpackage vin_package vin 2n
 
 * load through a sense source
 vsense vout load 0
 iload load 0 pwl({pwl(plan["load"])})
 
 xdut vin vout 0 vddl clk en vref trim_ref sel_ref t4 t3 t2 t1 t0 decision autreg
-.ic v(vout)={{initial_level}} v(xdut.xpower.ct)={{initial_level}} v(xdut.xpower.cb)=0
+.ic v(vout)={initial} v(xdut.xpower.ct)={initial} v(xdut.xpower.cb)=0
 
-.save v(vout) v(vin) i(lpackage) v(vddl) i(llogic) v(xdut.g2) v(xdut.xpower.cb) i(vsense) v(en) v(t4) v(t3) v(t2) v(t1) v(t0) v(trim_done) v(xdut.soft)
-
+.save v(vout) v(vin) i(lpackage) v(vddl) i(llogic) v(xdut.g2) v(xdut.xpower.cb) i(vsense) v(en) v(xdut.soft) v(xdut.tap)
 .control
-{control}
+set filetype=binary
+option temp={temp}
+tran 0.2n {plan["stop"]:.4g} 0 1n
+let initial_ratio = v(xdut.tap)[0] / v(vout)[0]
+print initial_ratio
+write regulation.raw
 .endc
 .end
 """
@@ -186,7 +198,8 @@ def figures(vectors, plan, vdd):
         ripples.append(measure.pulse_ripple(time, vout, ramp, lead, lag))
 
     # steady 0.1 mA
-    light = measure.pulses_inside(pulses, *plan["steady_0ma1"])
+    # at 0.1 mA a pulse lands only every 1.5 us or so, so two are taken as enough
+    light = measure.pulses_inside(pulses, *plan["steady_0ma1"], least=2)
     light_times, light_valleys = measure.valleys(time, vout, light, lead, lag)
     lows.append(light_valleys)
     ripples.append(measure.pulse_ripple(time, vout, light, lead, lag))
@@ -245,17 +258,21 @@ def main():
     plan = SHORT if setting("SIGNOFF_SEED", "") else FULL
     parts = (setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"), logic_fragment(folder))
 
-    output = simulate(folder, "regulation_trim", deck(plan, "trim", vdd, temp, vddl, 0, *parts))
+    output = simulate(folder, "regulation_trim", search_deck(vddl, plan["initial"], *parts))
     found = re.search(r"^found\s*=\s*(\S+)", output, re.M)
     done = re.search(r"^done_level\s*=\s*(\S+)", output, re.M)
-    if not found or not done:
+    searched = re.search(r"^initial_ratio\s*=\s*(\S+)", output, re.M)
+    if not found or not done or not searched:
         raise SystemExit("regulation: the trim run printed no code")
     if float(done[1]) < vddl / 2:
         raise SystemExit("regulation: the trim logic never finished its search")
     code = int(round(float(found[1])))
 
     (folder / "regulation.raw").unlink(missing_ok=True)
-    simulate(folder, "regulation", deck(plan, "run", vdd, temp, vddl, code, *parts))
+    output = simulate(folder, "regulation", run_deck(plan, vdd, temp, vddl, code, *parts))
+    ran = re.search(r"^initial_ratio\s*=\s*(\S+)", output, re.M)
+    if plan["initial"] and (not ran or abs(float(ran[1]) / float(searched[1]) - 1) > SAME_SAMPLE):
+        raise SystemExit("regulation: the search and the run hold different mismatch samples (tap ratio at the first operating point)")
     try:
         result = figures(measure.read_raw(folder / "regulation.raw"), plan, vdd)
     except measure.MeasureError as error:

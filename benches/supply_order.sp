@@ -27,11 +27,12 @@ xben_b 0 0 0 vlogic_b vlogic_b en_b sky130_fd_sc_hd__buf_2
 xbsel_b 0 0 0 vlogic_b vlogic_b sel_b sky130_fd_sc_hd__buf_2
 xbcode_b 0 0 0 vlogic_b vlogic_b code_b sky130_fd_sc_hd__buf_2
 
-* reference and trim input
+* reference, and trim input parked low as outside trim: with vddl at 0 V both divider select
+* switches conduct, so a trim_ref held at 1.35 V would reach vout through the divider
 vreference reference 0 0.9
 rreference_a reference vref_a 10k
 rreference_b reference vref_b 10k
-vtrim trim_source 0 1.35
+vtrim trim_source 0 0
 rtrim_a trim_source trim_a 100
 rtrim_b trim_source trim_b 100
 

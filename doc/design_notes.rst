@@ -55,3 +55,13 @@ by ``let`` is lost when ``tran`` opens a new plot, so the bisection in the trim 
 bounds in shell variables. Messages on stderr landed inside printed numbers (``1.Note: ...``),
 which made the divider ratio look non-monotonic, so the benches write stderr to a file of its own
 and scan both.
+
+trim_ref reaches vout while vddl is off
+---------------------------------------
+
+The supply-order bench first held trim_ref at 1.35 V throughout and found vout at 0.94 V in both
+supply orders with en low. With vddl at 0 V both divider select switches (thin-oxide PMOS, gates
+from vddl inverters) conduct, so trim_ref charges vout through the two switches. The gate driver's
+hold-off kept every power switch off, so vin never reached vout (the bench's own figure). trim_ref
+must therefore stay low while vddl is off, which the bench now does. A select switch that opens
+without vddl would remove the condition and stays open.

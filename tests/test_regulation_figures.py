@@ -16,25 +16,25 @@ ENABLE = 0.19e-6
 def pulse_train(ramp=(1.34,)):
     """(start, valley) of every pulse of a made-up full run; the ramp's valleys cycle through ramp."""
     pulses = [(0.25e-6 + 50e-9 * index, 0.2 + 1.11 * index / 39) for index in range(40)]
-    pulses += [(2.3e-6 + 200e-9 * index, 1.345) for index in range(16)]
-    pulses += [(5.6e-6 + 250e-9 * index, ramp[index % len(ramp)]) for index in range(8)]
-    pulses += [(7.8e-6 + 1.5e-6 * index, 1.36) for index in range(4)]
-    pulses += [(12.6e-6 + 200e-9 * index, 1.32 if index == 0 else 1.345) for index in range(5)]
+    pulses += [(2.3e-6 + 200e-9 * index, 1.345) for index in range(12)]
+    pulses += [(4.7e-6 + 250e-9 * index, ramp[index % len(ramp)]) for index in range(5)]
+    pulses += [(6.0e-6 + 1.0e-6 * index, 1.36) for index in range(4)]
+    pulses += [(9.2e-6 + 200e-9 * index, 1.32 if index == 0 else 1.345) for index in range(3)]
     return pulses
 
 
-def synthetic(efficiency=0.7, vdd=3.3, ramp=(1.34,)):
-    time = np.arange(0, regulation.FULL["stop"] + STEP / 2, STEP)
+def synthetic(efficiency=0.7, vdd=3.3, ramp=(1.34,), plan=regulation.FULL, train=None):
+    time = np.arange(0, plan["stop"] + STEP / 2, STEP)
     vout = np.zeros_like(time)
     gate = np.zeros_like(time)
-    train = pulse_train(ramp) + [(time[-1] + STEP, 1.345)]
+    train = (train or pulse_train(ramp)) + [(time[-1] + STEP, 1.345)]
     for (start, low), (end, next_low) in zip(train[:-1], train[1:]):
         part = (time >= start) & (time < end)
         phase = time[part] - start
         top = low + RISE
         vout[part] = np.where(phase < 5e-9, low + RISE * phase / 5e-9, top + (next_low - top) * (phase - 5e-9) / (end - start - 5e-9))
         gate[part] = np.where(phase < 20e-9, vdd, 0.0)
-    load = np.interp(time, *zip(*regulation.FULL["load"])) * 1e-3
+    load = np.interp(time, *zip(*plan["load"])) * 1e-3
     vin = np.full_like(time, vdd)
     return {
         "time": time, "v(vout)": vout, "v(xdut.g2)": gate, "v(en)": np.where(time > ENABLE, 1.8, 0.0),
@@ -97,3 +97,11 @@ def test_enable_twice_fails():
     vectors["v(en)"] = np.where((vectors["time"] > ENABLE) & (vectors["time"] < 1e-6) | (vectors["time"] > 2e-6), 1.8, 0.0)
     with pytest.raises(measure.MeasureError):
         regulation.figures(vectors, regulation.FULL, 3.3)
+
+
+def test_mismatch_plan_reads_valleys_only():
+    train = [(0.25e-6 + 150e-9 * index, 1.345) for index in range(5)] + [(1.3e-6 + 1.0e-6 * index, 1.36) for index in range(3)]
+    result = regulation.figures(synthetic(plan=regulation.SHORT, train=train), regulation.SHORT, 3.3)
+    assert result["valley_min_v"] == pytest.approx(1.345, abs=1e-4)
+    assert result["valley_max_v"] == pytest.approx(1.36, abs=1e-4)
+    assert "startup_us" not in result and "undershoot_mv" not in result
