@@ -38,7 +38,7 @@ signoff: all
 	$(SIGNOFF) run signoff/autreg.toml -j $(JOBS)
 
 test: unit-test rtl-test
-	$(SHELL) scripts/run_signoff.sh $(SIGNOFF) $(JOBS)
+	bash scripts/run_signoff.sh $(SIGNOFF) $(JOBS)
 
 clean:
 	rm -rf build
