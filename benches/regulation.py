@@ -117,6 +117,7 @@ print found done_level initial_ratio
 
 def run_deck(plan, vdd, temp, vddl, code, header, netlist, logic):
     initial = plan["initial"] or 0
+    ratio = "let initial_ratio = v(xdut.tap)[0] / v(vout)[0]\nprint initial_ratio\n" if initial else ""
     return f"""* regulation bench, load sequence
 .include "{header}"
 .include "{netlist}"
@@ -142,9 +143,7 @@ xdut vin vout 0 vddl clk en vref trim_ref sel_ref t4 t3 t2 t1 t0 decision autreg
 set filetype=binary
 option temp={temp}
 tran 0.2n {plan["stop"]:.4g} 0 1n
-let initial_ratio = v(xdut.tap)[0] / v(vout)[0]
-print initial_ratio
-write regulation.raw
+{ratio}write regulation.raw
 .endc
 .end
 """
@@ -198,11 +197,15 @@ def figures(vectors, plan, vdd):
         ripples.append(measure.pulse_ripple(time, vout, ramp, lead, lag))
 
     # steady 0.1 mA
-    # at 0.1 mA a pulse lands only every 1.5 us or so, so two are taken as enough
-    light = measure.pulses_inside(pulses, *plan["steady_0ma1"], least=2)
+    # at 0.1 mA and 3.6 V a pulse lands only every 2 us or so, so one pulse is taken as enough,
+    # with its peak up to the end of the window
+    light = measure.pulses_inside(pulses, *plan["steady_0ma1"], least=1)
     light_times, light_valleys = measure.valleys(time, vout, light, lead, lag)
     lows.append(light_valleys)
-    ripples.append(measure.pulse_ripple(time, vout, light, lead, lag))
+    if len(light) > 1:
+        ripples.append(measure.pulse_ripple(time, vout, light, lead, lag))
+    part = measure.window_slice(time, light[-1], plan["steady_0ma1"][1])
+    ripples.append(vout[part].max() - light_valleys[-1])
 
     every = np.concatenate(lows)
     result["valley_min_v"] = float(every.min())

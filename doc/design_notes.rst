@@ -65,3 +65,45 @@ from vddl inverters) conduct, so trim_ref charges vout through the two switches.
 hold-off kept every power switch off, so vin never reached vout (the bench's own figure). trim_ref
 must therefore stay low while vddl is off, which the bench now does. A select switch that opens
 without vddl would remove the condition and stays open.
+
+Soft-start timeout never fired
+------------------------------
+
+In the first cut of the phase generator the last counter stage had a floating D input, so the
+64-clock timeout never ended soft start. At ss_hot, 3.0 V and 1 mA the weak soft-start stage
+stalls near 1.13 V and never skips a cycle, so the output stayed there. D is tied to vddl. With a
+behavioural comparator in the gate-driver testbench, soft start then ends 3.30 us after enable at
+ss_hot and the valley stays at or above 1.32 V from 3.57 us. The counter was later rebuilt from
+single-phase-clock stages of 10 transistors (362 transistors in the block before, 205 after), which
+cut the whole converter's simulation time by about 40% with dead times unchanged within 3 ps.
+
+cb below -0.3 V after a faster S4 turn-off
+------------------------------------------
+
+A faster S4 turn-off left cb floating while the S1 and S3 gate edges coupled into it, and cb
+reached -0.357 V in regulation at ff_cold. The final stages are now sized so that S4 turns on
+before S3 and off after it, and S2 turns on before S1, which gave -0.244 V (gate-driver testbench,
+ff_cold, 3.6 V, 1 mA).
+
+Dead time too short in the first driver
+---------------------------------------
+
+The first cut gave 0.63 ns of dead time at tt. The delay lines of the non-overlap generator were
+lengthened to 1.54 to 1.85 ns at tt and 1.14 ns at ff_cold, the lowest corner.
+
+Switched charge per pulse
+-------------------------
+
+The driver and switches draw 11.8 pC from vin per pulse at tt (3.57 pF at 3.3 V), of which the
+driver alone takes 5.3 pC. Cross-conduction accounts for only about 0.5 pC, so the charge is in
+the final stages' gate and junction capacitance. Narrower final stages need the dead times and
+the switching order tuned again, and this stays open against the 2.0 pF budget.
+
+Function bench read during soft start at ss_hot
+-----------------------------------------------
+
+The first function bench read the valley from 3 to 4 us after the start. At ss_hot the soft-start
+stage cannot reach the threshold, so soft start lasts its full 64 clocks (3.2 us after enable), and
+the bench read 1.222 V at 3.0 us, under the 1.30 V row, while tt (1.352 V), ss_cold (1.309 V) and
+ff_cold (1.348 V) passed (first full sign-off run). The valley is now read from 4.5 to 5.5 us,
+after soft start has ended at every corner.
