@@ -21,25 +21,26 @@ SAME_SAMPLE = 1e-5
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
                     r"unable to open|cannot open|could not find|mismatched xspice", re.I | re.M)
 
-# load sequence of the full run: (time, mA); a mismatch sample starts from initial conditions near
-# regulation and skips start-up and the load step, since its rows read only the valleys
+# load sequence of the full run: (time, mA). A mismatch sample starts from initial conditions just
+# above the threshold at 0.1 mA, so its first light-load valley comes early, and skips start-up and
+# the load step, whose rows do not read samples.
 FULL = {
-    "load": [(0, 0), (ENABLE_AT, 0), (ENABLE_AT + 10e-9, 1.0), (4.6e-6, 1.0), (5.8e-6, 0.8),
-             (5.81e-6, 0.1), (9.1e-6, 0.1), (9.11e-6, 1.0), (9.8e-6, 1.0)],
-    "stop": 9.8e-6,
+    "load": [(0, 0), (ENABLE_AT, 0), (ENABLE_AT + 10e-9, 1.0), (4.6e-6, 1.0), (5.4e-6, 0.8),
+             (5.41e-6, 0.1), (8.2e-6, 0.1), (8.21e-6, 1.0), (8.8e-6, 1.0)],
+    "stop": 8.8e-6,
     "initial": None,
     "steady_1ma": (3.8e-6, 4.6e-6),
-    "ramp": (4.6e-6, 5.8e-6),
-    "steady_0ma1": (6.1e-6, 9.1e-6),
-    "step_at": 9.1e-6,
+    "ramp": (4.6e-6, 5.4e-6),
+    "steady_0ma1": (5.6e-6, 8.2e-6),
+    "step_at": 8.2e-6,
 }
 SHORT = {
-    "load": [(0, 0), (ENABLE_AT, 0), (ENABLE_AT + 10e-9, 1.0), (1.0e-6, 1.0), (1.01e-6, 0.1), (3.6e-6, 0.1)],
-    "stop": 3.6e-6,
-    "initial": 1.37,
-    "steady_1ma": (0.4e-6, 1.0e-6),
+    "load": [(0, 0), (ENABLE_AT, 0), (ENABLE_AT + 10e-9, 0.1), (1.0e-6, 0.1), (1.01e-6, 1.0), (2.0e-6, 1.0)],
+    "stop": 2.0e-6,
+    "initial": 1.375,
+    "steady_1ma": (1.3e-6, 2.0e-6),
     "ramp": None,
-    "steady_0ma1": (1.2e-6, 3.6e-6),
+    "steady_0ma1": (ENABLE_AT, 1.0e-6),
     "step_at": None,
 }
 
@@ -180,7 +181,7 @@ def figures(vectors, plan, vdd):
 
     # steady 1 mA
     start, stop = plan["steady_1ma"]
-    heavy = measure.pulses_inside(pulses, start, stop)
+    heavy = measure.pulses_inside(pulses, start, stop, least=2)
     _, heavy_valleys = measure.valleys(time, vout, heavy, lead, lag)
     part = measure.window_slice(time, heavy[0], heavy[-1])
     result["ripple_1ma_mv"] = 1e3 * (vout[part].max() - vout[part].min())

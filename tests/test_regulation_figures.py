@@ -17,9 +17,9 @@ def pulse_train(ramp=(1.34,)):
     """(start, valley) of every pulse of a made-up full run; the ramp's valleys cycle through ramp."""
     pulses = [(0.25e-6 + 50e-9 * index, 0.2 + 1.11 * index / 39) for index in range(40)]
     pulses += [(2.3e-6 + 200e-9 * index, 1.345) for index in range(12)]
-    pulses += [(4.7e-6 + 250e-9 * index, ramp[index % len(ramp)]) for index in range(5)]
-    pulses += [(6.0e-6 + 1.0e-6 * index, 1.36) for index in range(4)]
-    pulses += [(9.2e-6 + 200e-9 * index, 1.32 if index == 0 else 1.345) for index in range(3)]
+    pulses += [(4.7e-6 + 150e-9 * index, ramp[index % len(ramp)]) for index in range(5)]
+    pulses += [(5.8e-6 + 1.0e-6 * index, 1.36) for index in range(3)]
+    pulses += [(8.3e-6 + 200e-9 * index, 1.32 if index == 0 else 1.345) for index in range(3)]
     return pulses
 
 
@@ -100,7 +100,7 @@ def test_enable_twice_fails():
 
 
 def test_mismatch_plan_reads_valleys_only():
-    train = [(0.25e-6 + 150e-9 * index, 1.345) for index in range(5)] + [(1.3e-6 + 1.0e-6 * index, 1.36) for index in range(3)]
+    train = [(0.1e-6, 1.36)] + [(0.3e-6 + 0.3e-6 * index, 1.36) for index in range(2)] + [(1.1e-6 + 200e-9 * index, 1.345) for index in range(5)]
     result = regulation.figures(synthetic(plan=regulation.SHORT, train=train), regulation.SHORT, 3.3)
     assert result["valley_min_v"] == pytest.approx(1.345, abs=1e-4)
     assert result["valley_max_v"] == pytest.approx(1.36, abs=1e-4)
