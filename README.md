@@ -63,7 +63,46 @@ back through the load port it is used as it is, with nothing added.
 
 ## Results
 
-RESULTS_TABLE
+All figures are schematic simulations (no block is drawn yet) with the kit's models at the
+corners of signoff/autreg.limits.toml. The regulation figures at 3.6 V below were computed by the
+bench's own measurement code (`figures` in benches/regulation.py, with the windows of that run) from
+the waveforms of the sign-off run of commit 44ce266, at a relative tolerance of 2e-3. That run's
+bench wrote its waveforms and then stopped on a division by zero in its last line, which was mended
+afterwards. The bench now runs a shorter load sequence at a relative tolerance of 3e-3. The 3.0 V runs, the
+mismatch samples and the other benches of that run were stopped before they finished, because the
+run was too slow for CI. `signoff run` prints the full table (spec/table.md in its run folder).
+
+| figure | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|
+| lowest valley, 0.1 to 1 mA (V) | 1.340 | 1.345 | 1.343 | 1.337 | at least 1.32 |
+| highest valley, 0.1 to 1 mA (V) | 1.361 | 1.362 | 1.360 | 1.357 | at most 1.38 |
+| largest ripple (mVpp) | 101 | 92 | 94 | 95 | at most 150 |
+| efficiency at 1 mA, both supplies (%) | 74.4 | 66.5 | 72.8 | 68.2 | at least 62 |
+| undershoot, 0.1 to 1 mA step (mV) | 4.8 | 19.1 | 11.7 | 15.0 | at most 60 |
+| start-up to a 1.32 V valley (us) | 1.11 | 1.61 | 1.16 | 0.93 | at most 10 |
+| lowest cb from enable (V) | -0.241 | -0.232 | -0.225 | -0.252 | at least -0.3 |
+| soft start released after enable (us) | 1.25 | 1.85 | 1.30 | 0.85 | at most 4 |
+| peak vin current in start-up (mA) | 71.6 | 62.1 | 74.9 | 84.4 | |
+
+Other figures, each from a schematic run at the corner named:
+
+| figure | value | run |
+|---|---|---|
+| function bench valley, code 16, 0.5 mA | 1.353 V at ss_hot | `signoff sim` of the function bench at ss_hot on commit 44ce266 with the current deck (window 4.5 to 5.5 us) |
+| function bench valley, code 16, 0.5 mA | 1.352 V tt, 1.348 V ff_cold, 1.309 V ss_cold | sign-off run of commit 44ce266, window 3 to 4 us |
+| trim search result (found code plus four) | 16, as expected from the thresholds | `signoff sim` of the trim bench at tt |
+| largest trim step | 4.56 mV (smallest 3.80 mV) | same |
+| output threshold at codes 0 and 31 | 1.2994 V and 1.4285 V | same |
+| span margin (nearer end of codes 0 to 27 from 1.35 V) | 50.6 mV | same |
+| tap error 75 ns after an 8-code step | 0.005 mV at the output | same |
+| vout with en low, supplies in either order | 0.016 mV peak | `signoff sim` of the supply_order bench at tt |
+
+The no-load power and the mismatch rows had no finished run when this was written; they are
+judged by every `signoff run`. The CI time of one whole run on 8 cores was not yet measured in a
+finished run either. The rows that are not met or not built stand in signoff/pending with their
+reasons.
+
+![vout, load and switch gates, regulation bench at tt and 3.6 V](doc/regulation_tt_3v6.png)
 
 ## Setting up and running
 
