@@ -35,12 +35,12 @@ FULL = {
     "step_at": 8.2e-6,
 }
 SHORT = {
-    "load": [(0, 0), (ENABLE_AT, 0), (ENABLE_AT + 10e-9, 0.1), (1.0e-6, 0.1), (1.01e-6, 1.0), (2.0e-6, 1.0)],
-    "stop": 2.0e-6,
-    "initial": 1.375,
-    "steady_1ma": (1.3e-6, 2.0e-6),
+    "load": [(0, 0), (ENABLE_AT, 0), (ENABLE_AT + 10e-9, 0.1), (0.9e-6, 0.1), (0.91e-6, 1.0), (1.7e-6, 1.0)],
+    "stop": 1.7e-6,
+    "initial": 1.37,
+    "steady_1ma": (0.95e-6, 1.7e-6),
     "ramp": None,
-    "steady_0ma1": (ENABLE_AT, 1.0e-6),
+    "steady_0ma1": (ENABLE_AT, 0.9e-6),
     "step_at": None,
 }
 

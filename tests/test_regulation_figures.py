@@ -100,7 +100,7 @@ def test_enable_twice_fails():
 
 
 def test_mismatch_plan_reads_valleys_only():
-    train = [(0.1e-6, 1.36)] + [(0.3e-6 + 0.3e-6 * index, 1.36) for index in range(2)] + [(1.1e-6 + 200e-9 * index, 1.345) for index in range(5)]
+    train = [(0.1e-6, 1.36)] + [(0.3e-6 + 0.3e-6 * index, 1.36) for index in range(2)] + [(1.0e-6 + 200e-9 * index, 1.345) for index in range(4)]
     result = regulation.figures(synthetic(plan=regulation.SHORT, train=train), regulation.SHORT, 3.3)
     assert result["valley_min_v"] == pytest.approx(1.345, abs=1e-4)
     assert result["valley_max_v"] == pytest.approx(1.36, abs=1e-4)
