@@ -107,3 +107,14 @@ stage cannot reach the threshold, so soft start lasts its full 64 clocks (3.2 us
 the bench read 1.222 V at 3.0 us, under the 1.30 V row, while tt (1.352 V), ss_cold (1.309 V) and
 ff_cold (1.348 V) passed (first full sign-off run). The valley is now read from 4.5 to 5.5 us,
 after soft start has ended at every corner.
+
+CI time over its aim
+--------------------
+
+With every core busy the whole converter simulates at about 3 to 4 minutes of CPU per microsecond
+(function bench, 5.5 us in 1020 to 1290 s a corner, sign-off run of commit 9f20f62). The 40
+regulation runs alone then exceed the 30 minutes that CI aims at. The load sequences were cut to
+8.8 us for a corner run and 1.7 us for a mismatch sample, and the relative tolerance was raised to
+3e-3. A whole run is still estimated at 80 to 100 minutes. Faster benches need fewer transistors
+in the divider's decoder and the gate driver, or a shorter soft-start timeout, which shortens every
+run from enable.
