@@ -17,7 +17,9 @@ CLOCK_PERIOD = 50e-9
 TRIM_TIME = 0.75e-6
 ENABLE_AT = 0.2e-6
 VALLEY_FLOOR = 1.32
-SAME_SAMPLE = 1e-5
+# another mismatch sample moves the first tap ratio by about 1e-3 (seeds 3 and 4 at tt), the step
+# from the search's 27 C to the corner's temperature by about 4e-5 (seed 5 at 85 C)
+SAME_SAMPLE = 2e-4
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
                     r"unable to open|cannot open|could not find|mismatched xspice", re.I | re.M)
 

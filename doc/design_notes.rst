@@ -36,7 +36,12 @@ code of 0. Icarus can't be restarted inside one process. Benches that need the l
 analysis now run two ngspice processes on one netlist that differs only in XSPICE lines and
 parameters, which draw no mismatch. With the same seed both processes then draw the same sample
 (checked on a poly resistor and a MOS with seeds 7 and 8, and in every trim run by comparing the
-tap at the first operating point). Every bench fails on the mismatch message.
+tap at the first operating point). The regulation bench searches with the divider, comparator and
+logic alone, placed in the order of the top level, and compares the first tap ratio of both
+processes. Another sample moves that ratio by about 1e-3 (seeds 3 and 4 at tt, 27 C, both decks),
+while the search's 27 C against the corner's 85 C moved it by 4.2e-5 (seed 5), so the check allows
+2e-4. A first limit of 1e-5 failed a good sample for that reason. Every bench fails on the
+mismatch message of XSPICE.
 
 Full-circuit simulation time
 ----------------------------
