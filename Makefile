@@ -2,9 +2,7 @@ PYTHON_BASE ?= /usr/bin/python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
-# half the cores: signoff ran twice as many ngspice processes as -j gave, and at 16 processes on
-# 8 cores each simulation took about twice the CPU time
-JOBS ?= $(shell echo $$(( $$(nproc) / 2 > 0 ? $$(nproc) / 2 : 1 )))
+JOBS ?= $(shell nproc)
 export TMPDIR := /tmp
 
 .PHONY: all demo test unit-test rtl-test generated check-generated signoff pending clean
