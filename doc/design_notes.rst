@@ -116,10 +116,12 @@ after soft start has ended at every corner.
 CI time over its aim
 --------------------
 
-With every core busy the whole converter simulates at about 3 to 4 minutes of CPU per microsecond
-(function bench, 5.5 us in 1020 to 1290 s a corner, sign-off run of commit 9f20f62). The 40
+The whole converter simulates at about 2.5 CPU-minutes per microsecond at 3.6 V and more at 3.0 V,
+where it pulses more often (regulation bench, sign-off run of commit 44ce266, relative tolerance
+2e-3). A 9.8 us load sequence at 3.0 V did not finish within its 40-minute limit. The 41
 regulation runs alone then exceed the 30 minutes that CI aims at. The load sequences were cut to
-8.8 us for a corner run and 1.7 us for a mismatch sample, and the relative tolerance was raised to
-3e-3. A whole run is still estimated at 80 to 100 minutes. Faster benches need fewer transistors
-in the divider's decoder and the gate driver, or a shorter soft-start timeout, which shortens every
-run from enable.
+8.8 us for a corner run and 1.7 us for a mismatch sample, the relative tolerance was raised to
+3e-3 and the time limits to 60 minutes. A whole run is still estimated at 60 to 90 minutes.
+Faster benches need fewer transistors in the divider's decoder and the gate driver, or a shorter
+soft-start timeout, which shortens every run from enable. A second sign-off run in this work was
+slowed to half speed by simulations left over from a stopped run, so its times are not used here.

@@ -48,7 +48,7 @@ First review
      - The sampled rows run at the typical corner only. A mismatch run of the regulation bench
        skips the load step, and the divider current shortens the no-load skip period.
      - wall time of each configuration, printed by ``.ci/run``; no whole run has finished yet, and
-       the estimate of 80 to 100 minutes is in the README and the design notes
+       the estimate of 60 to 90 minutes is in the README and the design notes
    * - R5
      - Ripple at ff_cold, 3.6 V with a 170 pF flying capacitor and 0.2 ohm of output capacitor
        resistance comes to about 140 mV against 150 mV.

@@ -99,9 +99,9 @@ Other figures, each from a schematic run at the corner named:
 
 The no-load power and the mismatch rows had no finished run when this was written; they are
 judged by every `signoff run`. No whole sign-off run had finished either, so the CI time is not
-yet recorded. In the run of commit 9f20f62, with all 8 cores busy, the function bench took 17 to
-21 minutes a corner for 5.5 us of simulated time, and the whole run is estimated at 80 to 100
-minutes, well over the 30 minutes aimed at. `.ci/run` prints the wall time of each configuration. The rows that are not met or not built stand in signoff/pending with their
+yet recorded. From the first sign-off run (commit 44ce266), in which a 9.8 us regulation run took
+about 25 CPU-minutes at 3.6 V, a whole run is estimated at 60 to 90 minutes on 8 cores, well over
+the 30 minutes aimed at. `.ci/run` prints the wall time of each configuration. The rows that are not met or not built stand in signoff/pending with their
 reasons.
 
 ![vout, load and switch gates, regulation bench at tt and 3.6 V](doc/regulation_tt_3v6.png)
