@@ -195,7 +195,7 @@ def figures(vectors, plan, vdd):
 
     # slow ramp from 1 to 0.8 mA, where the pulse pattern changes lock
     if plan["ramp"]:
-        ramp = measure.pulses_inside(pulses, *plan["ramp"])
+        ramp = measure.pulses_inside(pulses, *plan["ramp"], least=2)
         lows.append(measure.valleys(time, vout, ramp, lead, lag)[1])
         ripples.append(measure.pulse_ripple(time, vout, ramp, lead, lag))
 
