@@ -91,6 +91,7 @@ Other figures, each from a schematic run at the corner named:
 | function bench valley, code 16, 0.5 mA | 1.350 V tt, 1.355 V ss_hot, 1.352 V ss_cold, 1.349 V ff_cold | sign-off run of commit 9f20f62 (reltol 3e-3) |
 | valleys of one mismatch sample, 0.1 and 1 mA | 1.352 to 1.368 V (seed 5, tt, 85 C, 3.6 V) | the regulation bench's command run by hand on commit 8d49622's bench with the mismatch models |
 | valleys of one mismatch sample, 0.1 and 1 mA | 1.348 to 1.366 V, efficiency 66.8% (seed 6, tt, -40 C, 3.0 V) | the same, on the final bench |
+| regulation at ss_hot, 3.0 V | valleys 1.344 to 1.362 V, ripple 28 mV, efficiency 71.3%, undershoot 15 mV, start-up 3.48 us, cb -0.204 V, soft start released at 3.20 us | `signoff sim` of the regulation bench at ss_hot and 3.0 V, final bench (30 CPU-minutes) |
 | trim bench at ss_cold | step 4.56 mV, tap error 0.16 mV | `signoff sim` of the trim bench at ss_cold, final bench |
 | trim search result (found code plus four) | 16, as expected from the thresholds | `signoff sim` of the trim bench at tt |
 | largest trim step | 4.56 mV (smallest 3.80 mV) | same |
