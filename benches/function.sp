@@ -40,7 +40,7 @@ iload vout 0 pulse(0 0.5m 300n 10n 10n 1 2)
 
 xdut vin vout 0 vddl clk en vref trim_ref sel_ref t4 t3 t2 t1 t0 decision autreg
 
-.tran 0.1n 5.5u 0 0.5n
+.tran 0.1n 5.5u 0 2n
 .meas tran valley_v min v(vout) from=4.5u to=5.5u
 .meas tran peak_v max v(vout) from=4.5u to=5.5u
 .end

@@ -40,7 +40,7 @@ xdut vin vout 0 vddl clk en vref trim_ref sel_ref t4 t3 t2 t1 t0 decision autreg
 * start just under the code-16 threshold, so the first clock pulses and the skip period follows
 .ic v(vout)=1.345 v(xdut.xpower.ct)=1.345 v(xdut.xpower.cb)=0
 
-.tran 0.2n 30u 0 1n
+.tran 0.2n 30u 0 5n
 .control
 run
 meas tran first_pulse when v(xdut.g2)=1.65 rise=1

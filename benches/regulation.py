@@ -145,7 +145,7 @@ xdut vin vout 0 vddl clk en vref trim_ref sel_ref t4 t3 t2 t1 t0 decision autreg
 .control
 set filetype=binary
 option temp={temp}
-tran 0.2n {plan["stop"]:.4g} 0 1n
+tran 0.2n {plan["stop"]:.4g} 0 2n
 {ratio}write regulation.raw
 .endc
 .end

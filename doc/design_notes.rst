@@ -116,12 +116,61 @@ after soft start has ended at every corner.
 CI time over its aim
 --------------------
 
-The whole converter simulates at about 2.5 CPU-minutes per microsecond at 3.6 V and more at 3.0 V,
+The whole converter simulated at about 2.5 CPU-minutes per microsecond at 3.6 V and more at 3.0 V,
 where it pulses more often (regulation bench, sign-off run of commit 44ce266, relative tolerance
-2e-3). A 9.8 us load sequence at 3.0 V did not finish within its 40-minute limit. The 41
-regulation runs alone then exceed the 30 minutes that CI aims at. The load sequences were cut to
-8.8 us for a corner run and 1.7 us for a mismatch sample, the relative tolerance was raised to
-3e-3 and the time limits to 60 minutes. A whole run is still estimated at 60 to 90 minutes.
-Faster benches need fewer transistors in the divider's decoder and the gate driver, or a shorter
-soft-start timeout, which shortens every run from enable. A second sign-off run in this work was
-slowed to half speed by simulations left over from a stopped run, so its times are not used here.
+2e-3). A 9.8 us load sequence at 3.0 V did not finish within its 40-minute limit. The load
+sequences were cut to 8.8 us for a corner run and 1.7 us for a mismatch sample, the relative
+tolerance was raised to 3e-3 and the time limits to 60 minutes. A CI run of that state failed after
+91 minutes without naming the rows that failed (its log was cut to the pending list); the next
+entry shows the cause. Two further cuts followed:
+
+- The divider's 32 pick decoders (a nand2 and an inverter per tap, 192 transistors) were removed.
+  The first selector rank is now driven by the three low code bits alone, so one switch is on in
+  every group and the idle group nodes sit on their taps. The cost is about 15 fF more on the
+  string during a code change; the trim bench's tap error stays under its 1 mV row (0.26 mV at
+  ss_cold in the sign-off run of this change). The converter fell from 749 to 557 transistors and
+  a Newton iteration from 2.9 to 2.1 ms (function bench at tt, 1.5 us, profiled by hand).
+- The largest time step of the function and regulation benches was raised from 0.5 and 1 ns to
+  2 ns, which the clock edges and pulses still bound. On the function bench at tt this cut the
+  run from 193 s to 136 s; the valley moved from 1.349 V to 1.347 V, inside the 10 mV that the
+  pulse pattern moves it from run to run.
+
+``scripts/run_signoff.sh`` now keeps each configuration's output in build/ and repeats its failing
+lines after the wall times, so a cut CI log still names the failures.
+
+Regulation runs that never finished
+-----------------------------------
+
+In the first whole sign-off run after those cuts, 39 of 41 regulation runs took 2 to 23 minutes,
+but the corner run at tt and 3.0 V and mismatch sample 2 at -40 C and 3.0 V were still running at
+the 60-minute limit and failed it. Run by hand with ngspice's progress output, sample 2 went on
+normally up to 211.5 ns, 11.5 ns after enable, and from there advanced in steps of 0.3 to 0.6 ps,
+with body nodes of the logic cells alternating by nanovolts from point to point: the ringing of
+the undamped trapezoidal rule, which the truncation-error control then follows. ngspice lowers
+the truncation-error factor to 1 wherever XSPICE devices are present, here the trim logic in
+d_cosim, which makes that control tight. The same deck under the same sign-off settings got past
+the point with method=gear (66 s to 0.3 us), with rshunt=1e12 (62 s), with reltol=1e-3 (104 s)
+and with xmu=0.4 (51 s); the undamped deck had not reached 212.3 ns after 400 s. xmu=0.4 mixes a
+little backward Euler into the trapezoidal rule, and is now in the project's ngspice options. Over
+the whole 1.7 us of sample 2, xmu=0.4, rshunt=1e12 and gear gave lowest valleys of 1.3419,
+1.3420 and 1.3421 V.
+
+Looser truncation error gave wrong decisions
+--------------------------------------------
+
+Raising the truncation-error factor of the regulation bench back to 10 (ngspice's xtrtol) made a
+run five times faster, but wrong. At ss_hot and 3.0 V the stage fired at 0.1 mA with the output
+at 1.377 and 1.394 V, 20 to 35 mV above its threshold, and reported a highest valley of 1.394 V
+against the 1.38 V row; with the factor at 1 the same run's light-load valleys were 1.358 to
+1.361 V. At tt, -40 C and 3.0 V, the soft-start release flop, clocked on the falling edge, lost
+its state on a rising clock edge inside one 0.36 ns step, so soft start came back on 0.5 us after
+it had ended and the start-up never settled. At factors of 2 and 3 (xtrtol) the ss_hot run took
+about 70% and 60% of the time and its figures stayed within the spread that the pulse pattern
+gives (lowest valley 1.346 and 1.344 V against 1.349 V at 1, efficiency 67.2 and 67.4% against
+68.2%), but with one wrong edge seen at 10 no factor above ngspice's own is used. All are
+`signoff sim` runs of the regulation bench on copies of the project.
+
+This is not yet a cure. In the next whole sign-off run (with xmu=0.4, 1 h 23 min on 8 cores,
+18,300 CPU-seconds) every other row was met, but mismatch sample 7 at -40 C and 3.0 V hit the
+60-minute limit again: run by hand, its time stopped advancing at 1.54559 us. The cause is still
+open, so the mismatch rows fail CI until it is found.

@@ -119,8 +119,9 @@ Second review
    * - S3
      - Soft start that ends only on a skipped cycle may never end at ss_hot, 3.0 V and 1 mA.
      - serious
-     - Soft start also ends a fixed number of clocks after enable.
-     - ``regulation.soft_release_us`` at every corner and both inputs
+     - Soft start also ends 64 clocks after enable, whether or not a cycle was skipped.
+     - own row ``soft_release`` (``regulation.soft_release_us``, at most 4 us) at every corner
+       and both inputs
    * - S4
      - Pulses lock to the clock, so loads of 0.1 and 1 mA alone can miss the worst valley and
        ripple in between.

@@ -63,21 +63,19 @@ for g in range(4):
     literals = [f"t{b}" if (g >> (b - 3)) & 1 else f"t{b}_n" for b in (4, 3)]
     w(f"xhigh_nand{g} {' '.join(literals)} vss vss vddl vddl high{g}_n sky130_fd_sc_hd__nand2_1")
     w(f"xhigh_inv{g} high{g}_n vss vss vddl vddl high{g} sky130_fd_sc_hd__inv_1")
-w("* the first rank opens only in the selected group, so idle group nodes do not load the string")
-for k in range(32):
-    g, j = k >> 3, k & 7
-    w(f"xpick_nand{k} low{j} high{g} vss vss vddl vddl pick{k}_n sky130_fd_sc_hd__nand2_1")
-    w(f"xpick_inv{k} pick{k}_n vss vss vddl vddl pick{k} sky130_fd_sc_hd__inv_1")
 w("")
 
 w("* tap select, first rank")
+w("* The first rank is driven by the three low bits alone, so one switch is on in every group and")
+w("* the three idle group nodes sit on their taps as static loads; a decode of all 32 taps would")
+w("* add 192 transistors for a group node of about 15 fF less on the string.")
 w("* each pmos has its own well tied to its group side, which keeps 0.35 V of overdrive at 0.9 V on ss")
 w("* at -40 C, and the lvt nmos carries the tap while vout is low at start-up")
 for k in range(32):
-    g = k >> 3
+    g, j = k >> 3, k & 7
     first = k == 0
-    w(f"xsp{k} n{k} pick{k}_n group{g} group{g} {pmos}" + (" ; small, junctions dominate the tap pole" if first else ""))
-    w(f"xsn{k} n{k} pick{k} group{g} vss {nmos}" + (" ; minimum, conducts only below 0.7 V" if first else ""))
+    w(f"xsp{k} n{k} low{j}_n group{g} group{g} {pmos}" + (" ; small, junctions dominate the tap pole" if first else ""))
+    w(f"xsn{k} n{k} low{j} group{g} vss {nmos}" + (" ; minimum, conducts only below 0.7 V" if first else ""))
 w("")
 
 w("* tap select, second rank")

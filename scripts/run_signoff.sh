@@ -9,8 +9,10 @@ times=()
 for config in signoff/*.toml; do
   case "$config" in *.limits.toml) continue ;; esac
   start=$(date +%s)
-  "$signoff_command" run "$config" -j "$jobs"
-  result=$?
+  name=$(basename "$config" .toml)
+  mkdir -p build
+  "$signoff_command" run "$config" -j "$jobs" 2>&1 | tee "build/signoff-$name.log"
+  result=${PIPESTATUS[0]}
   end=$(date +%s)
   times+=("$config: $((end - start)) s, exit $result")
   [ "$result" -eq 0 ] || status=1
@@ -22,4 +24,13 @@ if [ -f signoff/pending ]; then cat signoff/pending; else echo "(none)"; fi
 echo
 echo "wall time of each configuration:"
 printf '%s\n' "${times[@]}"
+echo
+echo "lines of signoff's own output that name a failure, repeated here because a long log is cut:"
+for config in signoff/*.toml; do
+  case "$config" in *.limits.toml) continue ;; esac
+  name=$(basename "$config" .toml)
+  echo "$config:"
+  found=$(grep -E 'FAIL|ERROR|fail' "build/signoff-$name.log" | head -60)
+  echo "${found:-  (none)}"
+done
 exit $status
