@@ -64,48 +64,44 @@ back through the load port it is used as it is, with nothing added.
 ## Results
 
 All figures are schematic simulations (no block is drawn yet) with the kit's models at the
-corners of signoff/autreg.limits.toml. The regulation figures at 3.6 V below were computed by the
-bench's own measurement code (`figures` in benches/regulation.py, with the windows of that run) from
-the waveforms of the sign-off run of commit 44ce266, at a relative tolerance of 2e-3. That run's
-bench wrote its waveforms and then stopped on a division by zero in its last line, which was mended
-afterwards. The bench now runs a shorter load sequence at a relative tolerance of 3e-3. The 3.0 V runs, the
-mismatch samples and the other benches of that run were stopped before they finished, because the
-run was too slow for CI. `signoff run` prints the full table (spec/table.md in its run folder).
+corners of signoff/autreg.limits.toml. Unless a row says otherwise they come from one whole
+`signoff run signoff/autreg.toml -j 8` of commit 2da81fb on this machine (run folder outside the
+repository, 1 h 23 min wall time, 18,300 CPU-seconds). That run ended SIGNOFF FAIL: every row that
+is not pending was met except the two mismatch rows, because mismatch sample 7 at -40 C and 3.0 V
+did not finish within its 60-minute limit (design notes, "Regulation runs that never finished").
+The other 31 mismatch samples finished. Each cell gives the 3.0 V and then the 3.6 V run.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| lowest valley, 0.1 to 1 mA (V) | 1.340 | 1.345 | 1.343 | 1.337 | at least 1.32 |
-| highest valley, 0.1 to 1 mA (V) | 1.361 | 1.362 | 1.360 | 1.357 | at most 1.38 |
-| largest ripple (mVpp) | 101 | 92 | 94 | 95 | at most 150 |
-| efficiency at 1 mA, both supplies (%) | 74.4 | 66.5 | 72.8 | 68.2 | at least 62 |
-| undershoot, 0.1 to 1 mA step (mV) | 4.8 | 19.1 | 11.7 | 15.0 | at most 60 |
-| start-up to a 1.32 V valley (us) | 1.11 | 1.61 | 1.16 | 0.93 | at most 10 |
-| lowest cb from enable (V) | -0.241 | -0.232 | -0.225 | -0.252 | at least -0.3 |
-| soft start released after enable (us) | 1.25 | 1.85 | 1.30 | 0.85 | at most 4 |
-| peak vin current in start-up (mA) | 71.6 | 62.1 | 74.9 | 84.4 | |
+| lowest valley, 0.1 to 1 mA (V) | 1.344 / 1.343 | 1.349 / 1.346 | 1.345 / 1.347 | 1.338 / 1.344 | at least 1.32 |
+| highest valley, 0.1 to 1 mA (V) | 1.363 / 1.363 | 1.364 / 1.365 | 1.363 / 1.363 | 1.362 / 1.361 | at most 1.38 |
+| largest ripple (mVpp) | 28 / 93 | 27 / 91 | 28 / 93 | 30 / 94 | at most 150 |
+| efficiency at 1 mA, both supplies (%) | 66.8 / 66.1 | 68.2 / 66.3 | 68.3 / 65.3 | 65.3 / 64.5 | at least 62 |
+| undershoot, 0.1 to 1 mA step (mV) | 16.4 / 10.4 | 15.2 / 12.7 | 16.4 / 17.8 | 16.2 / 17.1 | at most 60 |
+| start-up to a 1.32 V valley (us) | 3.43 / 1.11 | 3.48 / 1.61 | 3.43 / 1.16 | 3.33 / 0.81 | at most 10 |
+| lowest cb from enable (V) | -0.154 / -0.239 | -0.204 / -0.230 | -0.136 / -0.223 | -0.135 / -0.250 | at least -0.3 |
+| soft start released after enable (us) | 3.20 / 1.25 | 3.20 / 1.85 | 3.20 / 1.30 | 3.20 / 0.90 | at most 4 |
+| peak vin current in start-up (mA) | 49.5 / 71.5 | 42.7 / 62.0 | 51.1 / 74.8 | 58.9 / 84.3 | |
 
-Other figures, each from a schematic run at the corner named:
+Other figures, each from a schematic run:
 
 | figure | value | run |
 |---|---|---|
-| function bench valley, code 16, 0.5 mA | 1.350 V tt, 1.355 V ss_hot, 1.352 V ss_cold, 1.349 V ff_cold | sign-off run of commit 9f20f62 (reltol 3e-3) |
-| valleys of one mismatch sample, 0.1 and 1 mA | 1.352 to 1.368 V (seed 5, tt, 85 C, 3.6 V) | the regulation bench's command run by hand on commit 8d49622's bench with the mismatch models |
-| valleys of one mismatch sample, 0.1 and 1 mA | 1.348 to 1.366 V, efficiency 66.8% (seed 6, tt, -40 C, 3.0 V) | the same, on the final bench |
-| regulation at ss_hot, 3.0 V | valleys 1.344 to 1.362 V, ripple 28 mV, efficiency 71.3%, undershoot 15 mV, start-up 3.48 us, cb -0.204 V, soft start released at 3.20 us | `signoff sim` of the regulation bench at ss_hot and 3.0 V, final bench (30 CPU-minutes) |
-| trim bench at ss_cold | step 4.56 mV, tap error 0.16 mV | `signoff sim` of the trim bench at ss_cold, final bench |
-| trim search result (found code plus four) | 16, as expected from the thresholds | `signoff sim` of the trim bench at tt |
-| largest trim step | 4.56 mV (smallest 3.80 mV) | same |
-| output threshold at codes 0 and 31 | 1.2994 V and 1.4285 V | same |
-| span margin (nearer end of codes 0 to 27 from 1.35 V) | 50.6 mV | same |
-| tap error 75 ns after an 8-code step | 0.005 mV at the output | same |
-| vout with en low, supplies in either order | 0.016 mV peak | `signoff sim` of the supply_order bench at tt |
+| function bench valley, code 16, 0.5 mA | 1.348 V tt, 1.353 V ss_hot, 1.352 V ss_cold, 1.346 V ff_cold | the whole sign-off run above |
+| regulation at tt, 3.3 V (stretch rows) | valleys 1.343 to 1.362 V, ripple 63 mV, efficiency 65.5% | same |
+| no-load input power, tt, 3.3 V | 28.2 uW | same |
+| mismatch samples (31 of 32 finished) | valleys 1.336 to 1.369 V | same; sample 7 at -40 C and 3.0 V gave no value |
+| largest trim step | 4.55 mV (ss_hot, the largest of the four corners) | same |
+| trim span margin, 3 sigma of 30 samples | 37.0 mV | same |
+| tap error 75 ns after an 8-code step | 0.072 mV (ss_cold, the largest) | same |
+| vout with en low, supplies in either order | 0.018 mV peak (ff_cold, the largest) | same |
+| output threshold at codes 0 and 31 | 1.2994 V and 1.4285 V | `signoff sim` of the trim bench at tt, before the divider's pick decoders were removed |
 
-The no-load power and the mismatch rows had no finished run when this was written; they are
-judged by every `signoff run`. No whole sign-off run had finished either, so the CI time is not
-yet recorded. From the first sign-off run (commit 44ce266), in which a 9.8 us regulation run took
-about 25 CPU-minutes at 3.6 V, a whole run is estimated at 60 to 90 minutes on 8 cores, well over
-the 30 minutes aimed at. `.ci/run` prints the wall time of each configuration. The rows that are not met or not built stand in signoff/pending with their
-reasons.
+The CI time is not met: the whole run above took 1 h 23 min on 8 cores, and one run before the
+damping option took 1 h 17 min; each included a regulation run held to its 60-minute limit. That
+is against the 30 minutes aimed at. A corner regulation run takes 14 to 23 minutes by
+itself. `.ci/run` prints the wall time of each configuration. The rows that are not met or not
+built stand in signoff/pending with their reasons.
 
 ![vout, load and switch gates, regulation bench at tt and 3.6 V](doc/regulation_tt_3v6.png)
 
