@@ -128,7 +128,7 @@ entry shows the cause. Two further cuts followed:
   The first selector rank is now driven by the three low code bits alone, so one switch is on in
   every group and the idle group nodes sit on their taps. The cost is about 15 fF more on the
   string during a code change; the trim bench's tap error stays under its 1 mV row (0.26 mV at
-  ss_cold in the sign-off run of this change). The converter fell from 749 to 557 transistors and
+  ss_cold in the first whole sign-off run of this change, 0.072 mV in the second). The converter fell from 749 to 557 transistors and
   a Newton iteration from 2.9 to 2.1 ms (function bench at tt, 1.5 us, profiled by hand).
 - The largest time step of the function and regulation benches was raised from 0.5 and 1 ns to
   2 ns, which the clock edges and pulses still bound. On the function bench at tt this cut the
