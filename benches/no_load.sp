@@ -37,10 +37,12 @@ rtrim trim_source trim_ref 100
 
 xdut vin vout 0 vddl clk en vref trim_ref sel_ref t4 t3 t2 t1 t0 decision autreg
 
-* start just under the code-16 threshold, so the first clock pulses and the skip period follows
+* start just under the code-16 threshold, so the first clock pulses and the skip period follows;
+* 18 us holds the 14.2 us skip period measured at tt (whole sign-off run of commit 2da81fb) with
+* a quarter to spare, and the bench fails when a second pulse is missing
 .ic v(vout)=1.345 v(xdut.xpower.ct)=1.345 v(xdut.xpower.cb)=0
 
-.tran 0.2n 30u 0 5n
+.tran 0.2n 18u 0 5n
 .control
 run
 meas tran first_pulse when v(xdut.g2)=1.65 rise=1

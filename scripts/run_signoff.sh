@@ -30,7 +30,7 @@ for config in signoff/*.toml; do
   case "$config" in *.limits.toml) continue ;; esac
   name=$(basename "$config" .toml)
   echo "$config:"
-  found=$(grep -E 'FAIL|ERROR|fail' "build/signoff-$name.log" | head -60)
+  found=$(grep -E 'FAIL|ERROR|fail|error' "build/signoff-$name.log" | head -60)
   echo "${found:-  (none)}"
 done
 exit $status
