@@ -18,8 +18,10 @@ llogic vddl_package vddl 1n
 * logic drivers on the tester's own rail, 1 ns edges
 vclk_drive clk_drive 0 pulse(0 {vddl} 20n 1n 1n 24n 50n)
 vcode_high code_high 0 {vddl}
+* en rises after one clock, so the soft-start flop starts from its reset, as in the product
+ven_drive en_drive 0 pulse(0 {vddl} 60n 1n 1n 1 2)
 xbclk clk_drive 0 0 vtester vtester clk sky130_fd_sc_hd__buf_2
-xben code_high 0 0 vtester vtester en sky130_fd_sc_hd__buf_2
+xben en_drive 0 0 vtester vtester en sky130_fd_sc_hd__buf_2
 xbsel 0 0 0 vtester vtester sel_ref sky130_fd_sc_hd__buf_2
 xbt4 code_high 0 0 vtester vtester t4 sky130_fd_sc_hd__buf_2
 xbt3 0 0 0 vtester vtester t3 sky130_fd_sc_hd__buf_2
@@ -38,8 +40,9 @@ rtrim trim_source trim_ref 100
 xdut vin vout 0 vddl clk en vref trim_ref sel_ref t4 t3 t2 t1 t0 decision autreg
 
 * start just under the code-16 threshold, so the first clock pulses and the skip period follows;
-* 18 us holds the 14.2 us skip period measured at tt (whole sign-off run of commit 2da81fb) with
-* a quarter to spare, and the bench fails when a second pulse is missing
+* 18 us holds the skip period (14.2 us at tt in the whole sign-off run of commit 2da81fb, 13.6 us
+* with en raised after a clock) with a quarter to spare; the bench fails when a second pulse is
+* missing
 .ic v(vout)=1.345 v(xdut.xpower.ct)=1.345 v(xdut.xpower.cb)=0
 
 .tran 0.2n 18u 0 5n

@@ -172,5 +172,29 @@ gives (lowest valley 1.346 and 1.344 V against 1.349 V at 1, efficiency 67.2 and
 
 This is not yet a cure. In the next whole sign-off run (with xmu=0.4, 1 h 23 min on 8 cores,
 18,300 CPU-seconds) every other row was met, but mismatch sample 7 at -40 C and 3.0 V hit the
-60-minute limit again: run by hand, its time stopped advancing at 1.54559 us. The cause is still
-open, so the mismatch rows fail CI until it is found.
+60-minute limit again: run by hand, its time stopped advancing at 1.54559 us. The next entry
+gives the cause and the fix.
+
+The mismatch sample that still crept
+------------------------------------
+
+Sample 7 (-40 C, 3.0 V) was run by hand with every node saved, up to the point where it slows. It
+advanced normally to the falling clock edge at 1.535 us and then in steps of 73 fs (median of
+1,056 steps up to 1.53618 us). Over those steps the comparator was precharging (its output nodes
+rising from 1.59 to 1.75 V, the tap kicked to 1.06 V), and the nodes that changed direction most
+often, 400 to 520 times, were the internal body nodes (body, sbody, dbody) that the kit's
+rbodymod = 1 gives each transistor, in the gate driver's input cells, the divider's code inverters
+and the comparator, moving by nanovolts. These nodes are very stiff, and the trapezoidal rule lets
+a stiff mode flip sign from step to step: at xmu 0.4 it shrinks by only a third a step, and the
+truncation-error control, made tight by the factor of 1 that XSPICE devices impose, follows it.
+
+The same deck, run to 1.540 us, got past the point with method=gear (214 s), with xmu 0.3 (119 s)
+and with xmu 0.2 (131 s). With xmu 0.4 and the KLU solver it also got past (88 s), but only
+because the rounding differs, which is no cure. The project now uses xmu 0.3, which shrinks a
+stiff mode by more than half a step, and KLU for speed. All eight samples at -40 C and 3.0 V then
+finished, in 100 to 151 s each, with lowest valleys within 0.6 mV of the xmu 0.4 runs
+(`signoff sim` of the regulation bench with 8 samples at those conditions). The price is in the
+efficiency figure, since the damping is first order: at tt and 3.0 V it read 65.5% against 66.8%
+at xmu 0.4, with valleys within 0.3 mV and start-up unchanged. The undamped figure is not known,
+because that run does not finish, so the efficiency figures carry this damping and say so.
+Gear was not taken because it ran about twice as long.
