@@ -138,6 +138,15 @@ entry shows the cause. Two further cuts followed:
 ``scripts/run_signoff.sh`` now keeps each configuration's output in build/ and repeats its failing
 lines after the wall times, so a cut CI log still names the failures.
 
+Later cuts: the KLU solver (30% less time on the function bench, same figures to 0.3 mV) and a
+no-load run of 18 us instead of 30 us. The truncation-error factor of 1 in every bench ("No-load
+power read seven times too high") then added time to the plain decks. The whole sign-off run of
+commit 9430d80 took 45 min 48 s on 8 cores and 15,700 CPU-seconds (against 18,300 for the run
+of 2da81fb, which also held one run at its 60-minute limit): 35.5 minutes for the specification
+rows, where the corner regulation runs take 9 to 17 minutes each and the one at tt and 3.3 V, which
+only the stretch rows read, starts last; then 10 minutes for the planted fault's function run
+alone. The 30-minute aim is not met.
+
 Regulation runs that never finished
 -----------------------------------
 
@@ -198,3 +207,22 @@ efficiency figure, since the damping is first order: at tt and 3.0 V it read 65.
 at xmu 0.4, with valleys within 0.3 mV and start-up unchanged. The undamped figure is not known,
 because that run does not finish, so the efficiency figures carry this damping and say so.
 Gear was not taken because it ran about twice as long.
+
+No-load power read seven times too high
+---------------------------------------
+
+With xmu 0.3 (previous entry) the whole sign-off run of commit 8b30f1e met every row that is not
+pending except no-load power: 196 uW against 100 uW, where the run before had read 28 uW. Between
+pulses the bench drew a steady 49 uA from vin instead of 0.24 uA. The deck saved whole showed why:
+the soft-start release flop (a kit dfrtn cell, clocked on the falling edge) took its input at each
+falling clock edge and lost it again half a nanosecond later, so the soft-start path toggled on
+vin every clock. The plain decks ran at ngspice's default truncation-error factor of 7 (only the
+decks with the trim logic in XSPICE get 1), and the flop's internal transfer fell between too few
+time points: the same failure as the wrong-edge flop seen at a factor of 10. Raising en after a
+clock, so that the flop starts from its reset as in the product, did not help on its own (193 uW,
+by hand with the same options).
+
+Fix: the truncation-error factor is 1 in every bench (project options), and the no-load bench
+raises en one clock after the start. The no-load bench then read 29.9 uW with a 13.6 us skip
+period (`signoff sim` of the no_load bench at tt). The function bench at tt ran 2.3 times longer
+(325 s with two other runs beside it) and read 1.3489 V, against 1.3469 V at the factor of 7.

@@ -44,11 +44,13 @@ First review
      - rows ``regulation_low`` and ``regulation_high`` at every corner, and their mismatch rows
    * - R4
      - The sampled rows and the no-load run could make CI three times its plan.
-     - serious (count not confirmed)
+     - serious (confirmed: the whole run of commit 9430d80 took 45 min 48 s on 8 cores)
      - The sampled rows run at the typical corner only. A mismatch run of the regulation bench
-       skips the load step, and the divider current shortens the no-load skip period.
-     - wall time of each configuration, printed by ``.ci/run``; no whole run has finished yet, and
-       the estimate of 60 to 90 minutes is in the README and the design notes
+       skips the load step, and the divider current shortens the no-load skip period. The KLU
+       solver, a shorter no-load run and the divider without pick decoders cut the CPU time from
+       18,300 to 15,700 CPU-seconds; the 30-minute aim is still missed (still open).
+     - wall time of each configuration, printed by ``.ci/run``; the README and the design notes
+       ("CI time over its aim") give the whole-run times
    * - R5
      - Ripple at ff_cold, 3.6 V with a 170 pF flying capacitor and 0.2 ohm of output capacitor
        resistance comes to about 140 mV against 150 mV.

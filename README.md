@@ -65,45 +65,50 @@ back through the load port it is used as it is, with nothing added.
 
 All figures are schematic simulations (no block is drawn yet) with the kit's models at the
 corners of signoff/autreg.limits.toml. Unless a row says otherwise they come from one whole
-`signoff run signoff/autreg.toml -j 8` of commit 2da81fb on this machine (run folder outside the
-repository, 1 h 23 min wall time, 18,300 CPU-seconds). That run ended SIGNOFF FAIL: every row that
-is not pending was met except the two mismatch rows, because mismatch sample 7 at -40 C and 3.0 V
-did not finish within its 60-minute limit (design notes, "Regulation runs that never finished").
-The other 31 mismatch samples finished. Each cell gives the 3.0 V and then the 3.6 V run.
+`signoff run signoff/autreg.toml -j 8` of commit 9430d80 on this machine (run folder outside the
+repository). That run ended SIGNOFF OPEN: every row that is not pending was met, and what failed
+stands in signoff/pending. Each cell gives the 3.0 V and then the 3.6 V run. The simulator damps
+its trapezoidal rule (xmu 0.3 in the project's options), which lowers the efficiency figures by
+about 1.3 to 1.7 points against xmu 0.4 (design notes, "The mismatch sample that still crept").
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| lowest valley, 0.1 to 1 mA (V) | 1.344 / 1.343 | 1.349 / 1.346 | 1.345 / 1.347 | 1.338 / 1.344 | at least 1.32 |
-| highest valley, 0.1 to 1 mA (V) | 1.363 / 1.363 | 1.364 / 1.365 | 1.363 / 1.363 | 1.362 / 1.361 | at most 1.38 |
+| lowest valley, 0.1 to 1 mA (V) | 1.344 / 1.343 | 1.348 / 1.345 | 1.346 / 1.347 | 1.338 / 1.344 | at least 1.32 |
+| highest valley, 0.1 to 1 mA (V) | 1.363 / 1.362 | 1.364 / 1.364 | 1.364 / 1.363 | 1.361 / 1.361 | at most 1.38 |
 | largest ripple (mVpp) | 28 / 93 | 27 / 91 | 28 / 93 | 30 / 94 | at most 150 |
-| efficiency at 1 mA, both supplies (%) | 66.8 / 66.1 | 68.2 / 66.3 | 68.3 / 65.3 | 65.3 / 64.5 | at least 62 |
-| undershoot, 0.1 to 1 mA step (mV) | 16.4 / 10.4 | 15.2 / 12.7 | 16.4 / 17.8 | 16.2 / 17.1 | at most 60 |
+| efficiency at 1 mA, both supplies (%) | 65.5 / 64.4 | 67.1 / 64.5 | 67.6 / 63.5 | 63.6 / 62.8 | at least 62 |
+| undershoot, 0.1 to 1 mA step (mV) | 16.4 / 10.5 | 15.3 / 17.1 | 18.1 / 17.8 | 16.4 / 17.1 | at most 60 |
 | start-up to a 1.32 V valley (us) | 3.43 / 1.11 | 3.48 / 1.61 | 3.43 / 1.16 | 3.33 / 0.81 | at most 10 |
-| lowest cb from enable (V) | -0.154 / -0.239 | -0.204 / -0.230 | -0.136 / -0.223 | -0.135 / -0.250 | at least -0.3 |
+| lowest cb from enable (V) | -0.153 / -0.237 | -0.203 / -0.229 | -0.136 / -0.223 | -0.137 / -0.249 | at least -0.3 |
 | soft start released after enable (us) | 3.20 / 1.25 | 3.20 / 1.85 | 3.20 / 1.30 | 3.20 / 0.90 | at most 4 |
-| peak vin current in start-up (mA) | 49.5 / 71.5 | 42.7 / 62.0 | 51.1 / 74.8 | 58.9 / 84.3 | |
+| peak vin current in start-up (mA) | 49.4 / 71.4 | 42.7 / 61.9 | 51.0 / 74.8 | 58.9 / 84.2 | |
 
 Other figures, each from a schematic run:
 
 | figure | value | run |
 |---|---|---|
-| function bench valley, code 16, 0.5 mA | 1.348 V tt, 1.353 V ss_hot, 1.352 V ss_cold, 1.346 V ff_cold | the whole sign-off run above |
-| regulation at tt, 3.3 V (stretch rows) | valleys 1.343 to 1.362 V, ripple 63 mV, efficiency 65.5% | same |
-| no-load input power, tt, 3.3 V | 28.2 uW | same |
-| mismatch samples (31 of 32 finished) | valleys 1.336 to 1.369 V | same; sample 7 at -40 C and 3.0 V gave no value |
-| largest trim step | 4.55 mV (ss_hot, the largest of the four corners) | same |
-| trim span margin, 3 sigma of 30 samples | 37.0 mV | same |
-| tap error 75 ns after an 8-code step | 0.072 mV (ss_cold, the largest) | same |
-| vout with en low, supplies in either order | 0.018 mV peak (ff_cold, the largest) | same |
+| function bench valley, code 16, 0.5 mA | 1.349 V tt, 1.351 V ss_hot, 1.350 V ss_cold, 1.347 V ff_cold | the whole sign-off run above |
+| regulation at tt, 3.3 V (stretch rows) | valleys 1.342 to 1.362 V, ripple 62 mV, efficiency 63.7% | same |
+| efficiency at tt, 3.0 V (stretch row, at least 75%) | 65.5%, missed | same |
+| no-load power, tt, 3.3 V | 29.9 uW, skip period 13.6 us | same |
+| mismatch samples (32, at -40 and 85 C, 3.0 and 3.6 V) | valleys 1.336 to 1.369 V | same |
+| largest trim step | 4.56 mV (ss_hot, the largest of the four corners) | same |
+| trim span margin, 3 sigma of 30 samples | 35.4 mV | same |
+| tap error 75 ns after an 8-code step | 0.038 mV (ss_cold, the largest) | same |
+| vout with en low, supplies in either order | 0.019 mV peak (ff_cold, the largest) | same |
+| planted fault crossed_s2_s4 | caught by function_tt | same |
 | output threshold at codes 0 and 31 | 1.2994 V and 1.4285 V | `signoff sim` of the trim bench at tt, before the divider's pick decoders were removed |
 
-The CI time is not met: the whole run above took 1 h 23 min on 8 cores, and one run before the
-damping option took 1 h 17 min; each included a regulation run held to its 60-minute limit. That
-is against the 30 minutes aimed at. A corner regulation run takes 14 to 23 minutes by
-itself. `.ci/run` prints the wall time of each configuration. The rows that are not met or not
-built stand in signoff/pending with their reasons.
+The CI time is not met: the whole run above took 45 min 48 s on 8 cores (15,700 CPU-seconds),
+against the 30 minutes aimed at. The specification rows took 35.5 min, of which the corner
+regulation runs take 9 to 17 minutes each and the one at tt and 3.3 V starts last; the planted
+fault's function run then adds 10 minutes on its own. `.ci/run` prints the wall time of each
+configuration. The rows that are not met or not built stand in signoff/pending with their reasons.
 
 ![vout, load and switch gates, regulation bench at tt and 3.6 V](doc/regulation_tt_3v6.png)
+
+The plot is of the tt, 3.6 V regulation run of the whole sign-off run above (schematic), drawn by
+scripts/plot_regulation.py.
 
 ## Setting up and running
 
