@@ -69,7 +69,8 @@ corners of signoff/autreg.limits.toml. Unless a row says otherwise they come fro
 repository). That run ended SIGNOFF OPEN: every row that is not pending was met, and what failed
 stands in signoff/pending. Each cell gives the 3.0 V and then the 3.6 V run. The simulator damps
 its trapezoidal rule (xmu 0.3 in the project's options), which lowers the efficiency figures by
-about 1.3 to 1.7 points against xmu 0.4 (design notes, "The mismatch sample that still crept").
+0.7 to 1.8 points against the xmu 0.4 run of commit 2da81fb, the same in every other respect that
+bears on the regulation bench (design notes, "The mismatch sample that still crept").
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
