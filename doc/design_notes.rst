@@ -147,7 +147,7 @@ rows, where the corner regulation runs take 9 to 17 minutes each and the one at 
 only the stretch rows read, starts last; then 10 minutes for the planted fault's function run
 alone. A clean clone of commit e0d2a25 then ran `.ci/run` in 30 min 5 s (specification rows
 1,376 s, planted fault 417 s), with the same table of figures. The 30-minute aim is still missed,
-narrowly there and by a third in the run before.
+narrowly there and by half in the local run before.
 
 Regulation runs that never finished
 -----------------------------------
@@ -203,7 +203,7 @@ The same deck, run to 1.540 us, got past the point with method=gear (214 s), wit
 and with xmu 0.2 (131 s). With xmu 0.4 and the KLU solver it also got past (88 s), but only
 because the rounding differs, which is no cure. The project now uses xmu 0.3, which shrinks a
 stiff mode by more than half a step, and KLU for speed. All eight samples at -40 C and 3.0 V then
-finished, in 100 to 151 s each, with lowest valleys within 0.6 mV of the xmu 0.4 runs
+finished, in 100 to 151 s each, with lowest valleys within 0.6 mV of the xmu 0.4 runs of the other seven
 (`signoff sim` of the regulation bench with 8 samples at those conditions). The price is in the
 efficiency figure, since the damping is first order: at tt and 3.0 V it read 65.5% against 66.8%
 at xmu 0.4, with valleys within 0.3 mV and start-up unchanged. The undamped figure is not known,

@@ -48,8 +48,9 @@ First review
        clean-clone ``.ci/run`` of commit e0d2a25 took 30 min 5 s)
      - The sampled rows run at the typical corner only. A mismatch run of the regulation bench
        skips the load step, and the divider current shortens the no-load skip period. The KLU
-       solver, a shorter no-load run and the divider without pick decoders cut the CPU time from
-       18,300 to 15,700 CPU-seconds; the 30-minute aim is still missed (still open).
+       solver and a shorter no-load run cut the whole run from 18,300 to 15,700 CPU-seconds, with
+       the truncation-error factor of 1 in every bench adding to it; the 30-minute aim is still
+       missed (still open).
      - wall time of each configuration, printed by ``.ci/run``; the README and the design notes
        ("CI time over its aim") give the whole-run times
    * - R5
