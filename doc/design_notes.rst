@@ -145,9 +145,10 @@ commit 9430d80 took 45 min 48 s on 8 cores and 15,700 CPU-seconds (against 18,30
 of 2da81fb, which also held one run at its 60-minute limit): 35.5 minutes for the specification
 rows, where the corner regulation runs take 9 to 17 minutes each and the one at tt and 3.3 V, which
 only the stretch rows read, starts last; then 10 minutes for the planted fault's function run
-alone. A clean clone of commit e0d2a25 then ran `.ci/run` in 30 min 5 s (specification rows
-1,376 s, planted fault 417 s), with the same table of figures. The 30-minute aim is still missed,
-narrowly there and by half in the local run before.
+alone. Clean clones then ran `.ci/run` in 30 min 5 s (commit e0d2a25: specification rows
+1,376 s, planted fault 417 s) and in 41 min 3 s (commit b79f941: 1,838 s and 614 s), both with the
+same table of figures, so the same work takes 30 to 46 minutes on this machine. The 30-minute aim
+is not met.
 
 Regulation runs that never finished
 -----------------------------------

@@ -44,8 +44,8 @@ First review
      - rows ``regulation_low`` and ``regulation_high`` at every corner, and their mismatch rows
    * - R4
      - The sampled rows and the no-load run could make CI three times its plan.
-     - serious (confirmed: the whole run of commit 9430d80 took 45 min 48 s on 8 cores, and a
-       clean-clone ``.ci/run`` of commit e0d2a25 took 30 min 5 s)
+     - serious (confirmed: the whole run of commit 9430d80 took 45 min 48 s on 8 cores, and
+       clean-clone ``.ci/run`` runs took 30 min 5 s and 41 min 3 s)
      - The sampled rows run at the typical corner only. A mismatch run of the regulation bench
        skips the load step, and the divider current shortens the no-load skip period. The KLU
        solver and a shorter no-load run cut the whole run from 18,300 to 15,700 CPU-seconds, with

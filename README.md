@@ -100,9 +100,10 @@ Other figures, each from a schematic run:
 | planted fault crossed_s2_s4 | caught by function_tt | same |
 | output threshold at codes 0 and 31 | 1.2994 V and 1.4285 V | `signoff sim` of the trim bench at tt, before the divider's pick decoders were removed |
 
-The CI time is not met. A clean clone of commit e0d2a25 ran `.ci/run` in 30 min 5 s, against
-the 30 minutes aimed at (sign-off 1,794 s, of which 417 s were the planted fault's run), and gave
-the same table as the run above. The run above took 45 min 48 s on 8 cores (15,700 CPU-seconds). The specification rows took 35.5 min, of which the corner
+The CI time is not met. Clean clones ran `.ci/run` in 30 min 5 s (commit e0d2a25; sign-off
+1,794 s, of which 417 s were the planted fault's run) and in 41 min 3 s (commit b79f941; sign-off
+2,453 s, fault 614 s), against the 30 minutes aimed at, and both gave the same table as the run
+above. The run above took 45 min 48 s on 8 cores (15,700 CPU-seconds). The specification rows took 35.5 min, of which the corner
 regulation runs take 9 to 17 minutes each and the one at tt and 3.3 V starts last; the planted
 fault's function run then adds 10 minutes on its own. `.ci/run` prints the wall time of each
 configuration. The rows that are not met or not built stand in signoff/pending with their reasons.
