@@ -27,6 +27,8 @@ xin2 ph1 vddl vss vss vddl vddl in2_b sky130_fd_sc_hd__nand2_2
 xin3 ph2 soft_b vss vss vddl vddl in3_b sky130_fd_sc_hd__nand2_2
 xin3s ph2 vddl vss vss vddl vddl in3s_b sky130_fd_sc_hd__nand2_2
 xin4 ph2 vddl vss vss vddl vddl in4_b sky130_fd_sc_hd__nand2_2
+* load twin on ph1, so that ph1 and ph2 each drive three nand2 inputs
+xin_twin ph1 vss vss vss vddl vddl twin_b sky130_fd_sc_hd__nand2_2
 xin1_inv in1_b vss vss vddl vddl in1 sky130_fd_sc_hd__inv_2
 xin2_inv in2_b vss vss vddl vddl in2 sky130_fd_sc_hd__inv_2
 xin3_inv in3_b vss vss vddl vddl in3 sky130_fd_sc_hd__inv_2
@@ -68,52 +70,43 @@ xls4_pb ls4_b ls4 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58
 xls4_hold ls4_b hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 
 * g1 driver
-* Three stages, so that s1 turns off on the fast shifter edge. The 64 um pfet turns s1 off
-* quickly; the 16 um nfet turns it on after s2, because s1 first pulls ct and cb down
+* Three stages, so that s1 turns off on the fast shifter edge. The 52 um pfet turns s1 off
+* quickly; the 13 um nfet turns it on after s2, because s1 first pulls ct and cb down
 * through its own gate overlap while cb still floats.
-xd1a_p d1a ls1_b vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xd1a_n d1a ls1_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
-xd1b_p d1b d1a vin vin sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xd1b_n d1b d1a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xd1c_p g1 d1b vin vin sky130_fd_pr__pfet_g5v0d10v5 w=64 l=0.5 ad=18.6 as=18.6 pd=129 ps=129
-xd1c_n g1 d1b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=33 ps=33
+xd1a_p d1a ls1_b vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd1a_n d1a ls1_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd1b_p d1b d1a vin vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xd1b_n d1b d1a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xd1c_p g1 d1b vin vin sky130_fd_pr__pfet_g5v0d10v5 w=52 l=0.5 ad=15.1 as=15.1 pd=104.6 ps=104.6
+xd1c_n g1 d1b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=13 l=0.5 ad=3.77 as=3.77 pd=26.58 ps=26.58
 
 * g2 driver
-* 48 um pfet so that s2 turns on ahead of s1 and holds cb at vout; 36 um nfet for a fast turn-off
-xd2a_p d2a ls2_b vin vin sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xd2a_n d2a ls2_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
-xd2b_p g2 d2a vin vin sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 ad=13.9 as=13.9 pd=97 ps=97
-xd2b_n g2 d2a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=36 l=0.5 ad=10.4 as=10.4 pd=73 ps=73
+* 40 um pfet so that s2 turns on ahead of s1 and holds cb at vout; 30 um nfet for a fast turn-off
+xd2a_p d2a ls2_b vin vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xd2a_n d2a ls2_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xd2b_p g2 d2a vin vin sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xd2b_n g2 d2a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * g3 driver
-* 36 um nfet so that s3 is off before s4 lets go of cb; 36 um pfet keeps s3 on after s4
-xd3a_p d3a ls3_b vin vin sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.6 ps=24.6
-xd3a_n d3a ls3_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.6 ps=8.6
-xd3b_p g3 d3a vin vin sky130_fd_pr__pfet_g5v0d10v5 w=36 l=0.5 ad=10.4 as=10.4 pd=73 ps=73
-xd3b_n g3 d3a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=36 l=0.5 ad=10.4 as=10.4 pd=73 ps=73
+* 20 um nfet so that s3 is off before s4 lets go of cb; 20 um pfet turns s3 on after s4
+xd3a_p d3a ls3_b vin vin sky130_fd_pr__pfet_g5v0d10v5 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xd3a_n d3a ls3_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xd3b_p g3 d3a vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xd3b_n g3 d3a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * g3s driver
-* sized for the 20 um segment, about one twentieth of the others
-xd3sa_p d3sa ls3s_b vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
-xd3sa_n d3sa ls3s_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.6 ps=1.6
-xd3sb_p g3s d3sa vin vin sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.6 ps=6.6
-xd3sb_n g3s d3sa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
+* sized for the 60 um segment, a third of the s3 channel
+xd3sa_p d3sa ls3s_b vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd3sa_n d3sa ls3s_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xd3sb_p g3s d3sa vin vin sky130_fd_pr__pfet_g5v0d10v5 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xd3sb_n g3s d3sa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * g4 driver
-* Cb floats whenever s4 is off, and the gate edges of s1 and s3 couple into it. The 48 um
-* pfet turns s4 on before s3 and the 24 um nfet turns it off after s3.
-xd4a_p d4a ls4_b vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xd4a_n d4a ls4_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6
-xd4b_p g4 d4a vin vin sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 ad=13.9 as=13.9 pd=97 ps=97
-xd4b_n g4 d4a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=0.5 ad=7 as=7 pd=49 ps=49
+* Cb floats whenever s4 is off, and the gate edges of s1 and s3 couple into it. The 32 um
+* pfet turns s4 on before s3 and the 16 um nfet turns it off after s3.
+xd4a_p d4a ls4_b vin vin sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xd4a_n d4a ls4_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd4b_p g4 d4a vin vin sky130_fd_pr__pfet_g5v0d10v5 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xd4b_n g4 d4a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* estimated wire loads
-* gate lines of about 150 um from driver to switch
-cwire_g1 g1 vss 40f
-cwire_g2 g2 vss 40f
-cwire_g3 g3 vss 40f
-cwire_g3s g3s vss 20f
-cwire_g4 g4 vss 40f
-cwire_ph1 ph1 vss 15f
-cwire_ph2 ph2 vss 15f
 .ends gate_driver
