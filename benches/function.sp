@@ -1,4 +1,4 @@
-* function: whole converter from enable, code 16, 0.5 mA, read after the 64-clock soft start
+* function: whole converter at code 16 and 0.5 mA, from enable near regulation
 .include ../circuits/autreg.spice
 
 .param vdd=3.3 vddl=1.8
@@ -17,7 +17,7 @@ llogic vddl_package vddl 1n
 
 * logic drivers on the tester's own rail, 1 ns edges
 vclk_drive clk_drive 0 pulse(0 {vddl} 0 1n 1n 24n 50n)
-ven_drive en_drive 0 pulse(0 {vddl} 200n 1n 1n 1 2)
+ven_drive en_drive 0 pulse(0 {vddl} 60n 1n 1n 1 2)
 vcode_high code_high 0 {vddl}
 xbclk clk_drive 0 0 vlogic vlogic clk sky130_fd_sc_hd__buf_2
 xben en_drive 0 0 vlogic vlogic en sky130_fd_sc_hd__buf_2
@@ -36,11 +36,15 @@ vtrim trim_source 0 1.35
 rtrim trim_source trim_ref 100
 
 * load: 0.5 mA with a 10 ns edge after enable
-iload vout 0 pulse(0 0.5m 300n 10n 10n 1 2)
+iload vout 0 pulse(0 0.5m 80n 10n 10n 1 2)
 
 xdut vin vout 0 vddl clk en vref trim_ref sel_ref t4 t3 t2 t1 t0 decision autreg
 
-.tran 0.1n 5.5u 0 2n
-.meas tran valley_v min v(vout) from=4.5u to=5.5u
-.meas tran peak_v max v(vout) from=4.5u to=5.5u
+* start near regulation with the flying capacitor across the output, so that the stage must
+* carry the load from the first clocks on
+.ic v(vout)=1.36 v(xdut.xcore.xpower.ct)=1.36 v(xdut.xcore.xpower.cb)=0
+
+.tran 0.1n 1.6u 0 2n
+.meas tran valley_v min v(vout) from=0.8u to=1.6u
+.meas tran peak_v max v(vout) from=0.8u to=1.6u
 .end

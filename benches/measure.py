@@ -107,7 +107,9 @@ def pulse_ripple(time, vout, pulses, before, after):
 
 
 def energy(time, power, start, stop):
-    """Trapezoidal integral of power over [start, stop], with the ends interpolated."""
+    """Trapezoidal integral of power over [start, stop], with the ends interpolated. Use it only on
+    smooth signals: on a spiky current the trapezoid rule disagrees with the damped integration of
+    the simulator by several percent, so charge and energy come from integrators in the deck."""
     part = window_slice(time, start, stop)
     inner_time, inner_power = time[part], power[part]
     grid = np.concatenate(([start], inner_time[(inner_time > start) & (inner_time < stop)], [stop]))
@@ -115,14 +117,20 @@ def energy(time, power, start, stop):
     return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)))
 
 
-def efficiency(time, vout, iload, supplies, start, stop):
-    """Output energy over the energy drawn from every supply (pairs of pin voltage and current into
-    the pin), in percent, over [start, stop]."""
-    delivered = energy(time, vout * iload, start, stop)
-    drawn = sum(energy(time, volts * amps, start, stop) for volts, amps in supplies)
-    if drawn <= 0 or delivered <= 0:
-        raise MeasureError(f"no power flow ({delivered:g} J out, {drawn:g} J in)")
-    return 100.0 * delivered / drawn
+def growth(time, integral, start, stop):
+    """Change of an integrator's output (a charge or an energy) over [start, stop]."""
+    window_slice(time, start, stop)
+    if not np.all(np.isfinite(integral)):
+        raise MeasureError("an integrator's output is not finite")
+    return float(np.interp(stop, time, integral) - np.interp(start, time, integral))
+
+
+def efficiency(delivered, drawn):
+    """Output energy over the energy drawn from every supply, in percent."""
+    total = sum(drawn)
+    if total <= 0 or delivered <= 0 or any(part < 0 for part in drawn):
+        raise MeasureError(f"no power flow ({delivered:g} J out, {total:g} J in)")
+    return 100.0 * delivered / total
 
 
 def settle_time(valley_times, valley_values, floor, since):

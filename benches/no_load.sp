@@ -43,19 +43,27 @@ xdut vin vout 0 vddl clk en vref trim_ref sel_ref t4 t3 t2 t1 t0 decision autreg
 * 18 us holds the skip period (14.2 us at tt in the whole sign-off run of commit 2da81fb, 13.6 us
 * with en raised after a clock) with a quarter to spare; the bench fails when a second pulse is
 * missing
-.ic v(vout)=1.345 v(xdut.xpower.ct)=1.345 v(xdut.xpower.cb)=0
+.ic v(vout)=1.345 v(xdut.xcore.xpower.ct)=1.345 v(xdut.xcore.xpower.cb)=0
+
+* energy integrated by the simulator's own method, since the trapezoid rule on saved current
+* spikes is biased under the damped integration
+be_input 0 e_input i=v(vin)*i(lpackage)
+ce_input e_input 0 1
+be_logic 0 e_logic i=v(vddl)*i(llogic)
+ce_logic e_logic 0 1
+.ic v(e_input)=0 v(e_logic)=0
 
 .tran 0.2n 18u 0 5n
 .control
 run
-meas tran first_pulse when v(xdut.g2)=1.65 rise=1
-meas tran second_pulse when v(xdut.g2)=1.65 rise=2
+meas tran first_pulse when v(xdut.xcore.g2)=1.65 rise=1
+meas tran second_pulse when v(xdut.xcore.g2)=1.65 rise=2
 let period = second_pulse - first_pulse
-let input_power = v(vin) * i(lpackage)
-let logic_power = v(vddl) * i(llogic)
-meas tran input_energy integ input_power from=$&first_pulse to=$&second_pulse
-meas tran logic_energy integ logic_power from=$&first_pulse to=$&second_pulse
-let power_uw = 1e6 * (input_energy + logic_energy) / period
+meas tran input_start find v(e_input) at=$&first_pulse
+meas tran input_end find v(e_input) at=$&second_pulse
+meas tran logic_start find v(e_logic) at=$&first_pulse
+meas tran logic_end find v(e_logic) at=$&second_pulse
+let power_uw = 1e6 * (input_end - input_start + logic_end - logic_start) / period
 let skip_period_us = 1e6 * period
 print power_uw skip_period_us
 .endc

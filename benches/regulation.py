@@ -20,6 +20,10 @@ VALLEY_FLOOR = 1.32
 # another mismatch sample moves the first tap ratio by about 1e-3 (seeds 3 and 4 at tt), the step
 # from the search's 27 C to the corner's temperature by about 4e-5 (seed 5 at 85 C)
 SAME_SAMPLE = 2e-4
+# inner nets read by the bench
+GATE = "v(xdut.xcore.g2)"
+BOTTOM_PLATE = "v(xdut.xcore.xpower.cb)"
+SOFT = "v(xdut.coarse)"
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
                     r"unable to open|cannot open|could not find|mismatched xspice", re.I | re.M)
 
@@ -87,7 +91,7 @@ rtrim trim_source trim_ref 100
 
 
 def search_deck(vddl, initial, header, netlist, logic):
-    """The search at 27 C and 3.3 V needs only the divider, the comparator and the logic. They are
+    """The search at 27 C and 3.3 V needs only the divider, both comparators and the logic. They are
     placed in the order that the top level places them, after the same cells, so that a mismatch
     sample draws them alike in both processes; the first tap ratio is compared to show it."""
     half = vddl / 2
@@ -98,10 +102,15 @@ def search_deck(vddl, initial, header, netlist, logic):
 {sources(vddl, vddl, 0, 0)}
 vout_source vout_source 0 {initial or 1.35}
 rout_source vout_source vout 100
-xdivider vddl 0 vout trim_ref sel_ref t4 t3 t2 t1 t0 tap divider
+vsearch_supply search_supply 0 3.3
+rsearch_supply search_supply vin 0.1
+xdivider vddl 0 vin vout trim_ref sel_ref t4 t3 t2 t1 t0 tap coarse_tap divider
 xcomparator vddl 0 clk tap vref pulse decision comparator
+xcoarse vddl 0 clk coarse_tap vref coarse_pulse coarse comparator
 cwire_tap tap 0 5f
+cwire_coarse_tap coarse_tap 0 5f
 cpulse_load pulse 0 10f
+ccoarse_load coarse 0 10f
 
 .save v(tap) v(vout) v(t4) v(t3) v(t2) v(t1) v(t0) v(trim_done)
 .control
@@ -118,13 +127,29 @@ print found done_level initial_ratio
 """
 
 
-def run_deck(plan, vdd, temp, vddl, code, header, netlist, logic):
+def split_top(folder):
+    """A copy of the top level whose core takes its driver supply on a pin of its own, so that the
+    drivers' charge from vin is measured apart from the power stage's. Electrically the same: the
+    bench joins both pins to vin through 0 V sources."""
+    text = (ROOT / "circuits/autreg.spice").read_text()
+    header = re.compile(r"^(\.subckt autreg .*)$", re.M)
+    core = re.compile(r"^(xcore) vin vin (.*core)$", re.M)
+    if len(header.findall(text)) != 1 or len(core.findall(text)) != 1:
+        raise SystemExit("regulation: the top level has no single autreg header and core instance to split")
+    text = header.sub(r"\1 vdrive", text)
+    text = core.sub(r"\1 vin vdrive \2", text)
+    path = Path(folder) / "autreg_split.spice"
+    path.write_text(text)
+    return path
+
+
+def run_deck(plan, vdd, temp, vddl, code, header, netlist, logic, top):
     initial = plan["initial"] or 0
     ratio = "let initial_ratio = v(xdut.tap)[0] / v(vout)[0]\nprint initial_ratio\n" if initial else ""
     return f"""* regulation bench, load sequence
 .include "{header}"
 .include "{netlist}"
-.include "{ROOT}/circuits/autreg.spice"
+.include "{top}"
 {logic}
 {sources(vddl, 0, vddl, code)}
 * input supply, board and package
@@ -138,10 +163,32 @@ lpackage vin_package vin 2n
 vsense vout load 0
 iload load 0 pwl({pwl(plan["load"])})
 
-xdut vin vout 0 vddl clk en vref trim_ref sel_ref t4 t3 t2 t1 t0 decision autreg
-.ic v(vout)={initial} v(xdut.xpower.ct)={initial} v(xdut.xpower.cb)=0
+* power stage and drivers on their own sense sources
+vstage vin vin_stage 0
+vdrive vin vin_drive 0
+xdut vin_stage vout 0 vddl clk en vref trim_ref sel_ref t4 t3 t2 t1 t0 decision vin_drive autreg
+.ic v(vout)={initial} v(xdut.xcore.xpower.ct)={initial} {BOTTOM_PLATE}=0
 
-.save v(vout) v(vin) i(lpackage) v(vddl) i(llogic) v(xdut.g2) v(xdut.xpower.cb) i(vsense) v(en) v(xdut.soft) v(xdut.tap)
+* Charge and energy integrated by the simulator's own method: the trapezoid rule on the saved
+* current spikes reads up to four points of efficiency low under the damped integration.
+bq_stage 0 q_stage i=i(vstage)
+cq_stage q_stage 0 1
+bq_drive 0 q_drive i=i(vdrive)
+cq_drive q_drive 0 1
+bq_load 0 q_load i=i(vsense)
+cq_load q_load 0 1
+be_stage 0 e_stage i=v(vin)*i(vstage)
+ce_stage e_stage 0 1
+be_drive 0 e_drive i=v(vin)*i(vdrive)
+ce_drive e_drive 0 1
+be_logic 0 e_logic i=v(vddl)*i(llogic)
+ce_logic e_logic 0 1
+be_load 0 e_load i=v(vout)*i(vsense)
+ce_load e_load 0 1
+.ic v(q_stage)=0 v(q_drive)=0 v(q_load)=0 v(e_stage)=0 v(e_drive)=0 v(e_logic)=0 v(e_load)=0
+
+.save v(vout) v(vin) i(lpackage) v(vddl) {GATE} {BOTTOM_PLATE} v(en) {SOFT} v(xdut.tap)
+.save v(q_stage) v(q_drive) v(q_load) v(e_stage) v(e_drive) v(e_logic) v(e_load)
 .control
 set filetype=binary
 option temp={temp}
@@ -171,7 +218,7 @@ def logic_fragment(folder):
 def figures(vectors, plan, vdd):
     time = measure.vector(vectors, "time")
     vout = measure.vector(vectors, "v(vout)")
-    gate = measure.vector(vectors, "v(xdut.g2)")
+    gate = measure.vector(vectors, GATE)
     enable = measure.vector(vectors, "v(en)")
     vddl_pin = measure.vector(vectors, "v(vddl)")
     pulses = measure.rising_edges(time, gate, 0.5 * vdd)
@@ -187,11 +234,26 @@ def figures(vectors, plan, vdd):
     _, heavy_valleys = measure.valleys(time, vout, heavy, lead, lag)
     part = measure.window_slice(time, heavy[0], heavy[-1])
     result["ripple_1ma_mv"] = 1e3 * (vout[part].max() - vout[part].min())
-    supplies = [(measure.vector(vectors, "v(vin)"), measure.vector(vectors, "i(lpackage)")),
-                (vddl_pin, measure.vector(vectors, "i(llogic)"))]
-    result["efficiency_pct"] = measure.efficiency(time, vout, measure.vector(vectors, "i(vsense)"), supplies, heavy[0], heavy[-1])
-    result["pulse_rate_1ma_mhz"] = 1e-6 * (len(heavy) - 1) / (heavy[-1] - heavy[0])
+    span = heavy[-1] - heavy[0]
+    count = len(heavy) - 1
+    grown = {name: measure.growth(time, measure.vector(vectors, f"v({name})"), heavy[0], heavy[-1])
+             for name in ("q_stage", "q_drive", "q_load", "e_stage", "e_drive", "e_logic", "e_load")}
+    result["efficiency_pct"] = measure.efficiency(grown["e_load"], [grown["e_stage"], grown["e_drive"], grown["e_logic"]])
+    result["pulse_rate_1ma_mhz"] = 1e-6 * count / span
     lows, ripples = [heavy_valleys], [measure.pulse_ripple(time, vout, heavy, lead, lag)]
+
+    # loss budget at 1 mA
+    if plan["step_at"]:
+        vin_mean = measure.energy(time, measure.vector(vectors, "v(vin)"), heavy[0], heavy[-1]) / span
+        half_load = 0.5 * grown["q_load"]
+        result["stage_charge_pc"] = 1e12 * grown["q_stage"] / count
+        result["transfer_charge_pc"] = 1e12 * half_load / count
+        result["driver_charge_pc"] = 1e12 * grown["q_drive"] / count
+        result["driver_capacitance_pf"] = result["driver_charge_pc"] / vin_mean
+        result["loss_ratio_uw"] = 1e6 * (vin_mean * half_load - grown["e_load"]) / span
+        result["loss_stage_uw"] = 1e6 * (grown["e_stage"] - vin_mean * half_load) / span
+        result["loss_driver_uw"] = 1e6 * grown["e_drive"] / span
+        result["loss_logic_uw"] = 1e6 * grown["e_logic"] / span
 
     # slow ramp from 1 to 0.8 mA, where the pulse pattern changes lock
     if plan["ramp"]:
@@ -209,6 +271,18 @@ def figures(vectors, plan, vdd):
         ripples.append(measure.pulse_ripple(time, vout, light, lead, lag))
     part = measure.window_slice(time, light[-1], plan["steady_0ma1"][1])
     ripples.append(vout[part].max() - light_valleys[-1])
+
+    # logic energy per clock and per pulse, from the heavy and light windows
+    if plan["step_at"]:
+        light_start, light_stop = plan["steady_0ma1"]
+        light_count = len(pulses[(pulses >= light_start) & (pulses < light_stop)])
+        light_energy = measure.growth(time, measure.vector(vectors, "v(e_logic)"), light_start, light_stop)
+        clocks = np.array([[span / CLOCK_PERIOD, count], [(light_stop - light_start) / CLOCK_PERIOD, light_count]])
+        if abs(np.linalg.det(clocks)) < 1e-9 * np.abs(clocks).max() ** 2:
+            raise measure.MeasureError("the heavy and light windows have the same pulse density")
+        per_clock, per_pulse = np.linalg.solve(clocks, [grown["e_logic"], light_energy])
+        result["logic_clock_pj"] = 1e12 * per_clock
+        result["logic_pulse_pj"] = 1e12 * per_pulse
 
     every = np.concatenate(lows)
     result["valley_min_v"] = float(every.min())
@@ -235,8 +309,8 @@ def figures(vectors, plan, vdd):
         result["startup_us"] = 1e6 * measure.settle_time(start_times, start_valleys, VALLEY_FLOOR, enabled[0])
         window = measure.window_slice(time, enabled[0], enabled[0] + 2e-6)
         result["startup_peak_ma"] = 1e3 * float(np.abs(measure.vector(vectors, "i(lpackage)")[window]).max())
-    result["cb_min_v"] = float(measure.vector(vectors, "v(xdut.xpower.cb)")[time >= enabled[0]].min())
-    soft = measure.vector(vectors, "v(xdut.soft)")
+    result["cb_min_v"] = float(measure.vector(vectors, BOTTOM_PLATE)[time >= enabled[0]].min())
+    soft = measure.vector(vectors, SOFT)
     released = measure.rising_edges(time, -soft, -0.5 * float(np.median(vddl_pin)), enabled[0])
     if len(released) == 0:
         raise measure.MeasureError("soft start never ended")
@@ -263,6 +337,7 @@ def main():
     vddl = float(setting("SIGNOFF_VDDL"))
     plan = SHORT if setting("SIGNOFF_SEED", "") else FULL
     parts = (setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"), logic_fragment(folder))
+    top = split_top(folder)
 
     output = simulate(folder, "regulation_trim", search_deck(vddl, plan["initial"], *parts))
     found = re.search(r"^found\s*=\s*(\S+)", output, re.M)
@@ -275,7 +350,7 @@ def main():
     code = int(round(float(found[1])))
 
     (folder / "regulation.raw").unlink(missing_ok=True)
-    output = simulate(folder, "regulation", run_deck(plan, vdd, temp, vddl, code, *parts))
+    output = simulate(folder, "regulation", run_deck(plan, vdd, temp, vddl, code, *parts, top))
     ran = re.search(r"^initial_ratio\s*=\s*(\S+)", output, re.M)
     if plan["initial"] and (not ran or abs(float(ran[1]) / float(searched[1]) - 1) > SAME_SAMPLE):
         raise SystemExit("regulation: the search and the run hold different mismatch samples (tap ratio at the first operating point)")

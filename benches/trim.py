@@ -57,7 +57,7 @@ def without_logic(fragment, vddl):
     return "\n".join(kept)
 
 
-def circuit(vddl, header, netlist, logic, search):
+def circuit(vddl, header, netlist, logic, search, vdd):
     start = vddl if search else 0
     return f"""* trim bench
 .include "{header}"
@@ -87,17 +87,23 @@ rtrim trim_source trim_ref 100
 vout_source vout_source 0 dc {TARGET}
 rout_source vout_source vout 100
 
-xdivider vddl 0 vout trim_ref sel_ref t4 t3 t2 t1 t0 tap divider
+* input supply for the divider's select switches
+vsupply supply 0 {vdd}
+rsupply supply vin 0.1
+xdivider vddl 0 vin vout trim_ref sel_ref t4 t3 t2 t1 t0 tap coarse_tap divider
 xcomparator vddl 0 clk tap vref pulse decision comparator
+xcoarse vddl 0 clk coarse_tap vref coarse_pulse coarse comparator
 cwire_tap tap 0 5f
+cwire_coarse_tap coarse_tap 0 5f
 cpulse_load pulse 0 10f
+ccoarse_load coarse 0 10f
 xbdecision decision 0 0 vtester vtester decision_seen sky130_fd_sc_hd__buf_2
 """
 
 
-def search_deck(vddl, parts):
+def search_deck(vddl, vdd, parts):
     half = vddl / 2
-    return circuit(vddl, *parts, search=True) + f"""
+    return circuit(vddl, *parts, search=True, vdd=vdd) + f"""
 .save v(tap) v(t4) v(t3) v(t2) v(t1) v(t0) v(trim_done)
 .control
 tran 0.2n 900n 0 1n
@@ -115,7 +121,7 @@ print found done_level
 """
 
 
-def measure_deck(vddl, parts):
+def measure_deck(vddl, vdd, parts):
     header, netlist, logic = parts
     half = vddl / 2
     lines = []
@@ -146,7 +152,7 @@ meas tran up_tap find v(tap) at=759.5n
 meas tran up_final find v(tap) at=1159.5n
 meas tran down_tap find v(tap) at=1259.5n
 meas tran down_final find v(tap) at=1659.5n"""
-    return circuit(vddl, header, netlist, without_logic(logic, vddl), search=False) + f"""
+    return circuit(vddl, header, netlist, without_logic(logic, vddl), search=False, vdd=vdd) + f"""
 .save v(tap) v(vout) v(decision) v(t4)
 .control
 {chr(10).join(lines)}
@@ -202,10 +208,10 @@ def figures(found, vddl):
 
 def main():
     folder = Path(setting("SIGNOFF_DIR"))
-    vddl = float(setting("SIGNOFF_VDDL"))
+    vddl, vdd = float(setting("SIGNOFF_VDDL")), float(setting("SIGNOFF_VDD"))
     parts = (setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"), logic_fragment(folder))
-    found = values(simulate(folder, "trim_search", search_deck(vddl, parts)))
-    found |= values(simulate(folder, "trim_measure", measure_deck(vddl, parts)))
+    found = values(simulate(folder, "trim_search", search_deck(vddl, vdd, parts)))
+    found |= values(simulate(folder, "trim_measure", measure_deck(vddl, vdd, parts)))
     for name, value in figures(found, vddl).items():
         print(f"{name} = {value:.6g}")
 

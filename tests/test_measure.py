@@ -109,17 +109,26 @@ def test_energy_window_outside_fails():
 
 
 def test_efficiency_counts_both_supplies():
-    time = np.linspace(0, 1e-6, 11)
-    ones = np.ones_like(time)
-    value = measure.efficiency(time, 1.35 * ones, 1e-3 * ones, [(3.0 * ones, 0.5e-3 * ones), (1.8 * ones, 50e-6 * ones)], 0, 1e-6)
-    assert value == pytest.approx(100 * 1.35e-3 / (1.5e-3 + 90e-6), rel=1e-9)
+    assert measure.efficiency(1.35e-9, [1.5e-9, 0.09e-9]) == pytest.approx(100 * 1.35 / 1.59, rel=1e-9)
+    assert measure.efficiency(1.35e-9, [0.09e-9, 1.5e-9]) == pytest.approx(100 * 1.35 / 1.59, rel=1e-9)
 
 
 def test_efficiency_without_input_fails():
-    time = np.linspace(0, 1e-6, 11)
-    ones = np.ones_like(time)
     with pytest.raises(measure.MeasureError):
-        measure.efficiency(time, ones, ones, [(ones, -ones)], 0, 1e-6)
+        measure.efficiency(1e-9, [0.0])
+    with pytest.raises(measure.MeasureError):
+        measure.efficiency(1e-9, [2e-9, -1e-9])
+
+
+def test_growth_reads_integrator():
+    time = np.linspace(0, 1e-6, 101)
+    charge = 2e-3 * time
+    assert measure.growth(time, charge, 0.25e-6, 0.75e-6) == pytest.approx(1e-9, rel=1e-9)
+    assert measure.growth(time, -charge, 0.25e-6, 0.75e-6) == pytest.approx(-1e-9, rel=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.growth(time, charge, 0.75e-6, 0.25e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.growth(time, np.full_like(time, np.nan), 0.25e-6, 0.75e-6)
 
 
 def test_settle_time():

@@ -23,7 +23,7 @@ def pulse_train(ramp=(1.34,)):
     return pulses
 
 
-def synthetic(efficiency=0.7, vdd=3.3, ramp=(1.34,), plan=regulation.FULL, train=None):
+def synthetic(efficiency=0.7, vdd=3.3, ramp=(1.34,), plan=regulation.FULL, train=None, clock_pj=1.0, pulse_pj=3.0):
     time = np.arange(0, plan["stop"] + STEP / 2, STEP)
     vout = np.zeros_like(time)
     gate = np.zeros_like(time)
@@ -36,12 +36,23 @@ def synthetic(efficiency=0.7, vdd=3.3, ramp=(1.34,), plan=regulation.FULL, train
         gate[part] = np.where(phase < 20e-9, vdd, 0.0)
     load = np.interp(time, *zip(*plan["load"])) * 1e-3
     vin = np.full_like(time, vdd)
+
+    # integrators: the logic takes clock_pj every clock and pulse_pj at every pulse start, and
+    # the rest of the input splits 80:20 between power stage and drivers
+    def cumulative(rate):
+        return np.concatenate(([0.0], np.cumsum(0.5 * (rate[1:] + rate[:-1]) * np.diff(time))))
+    starts = np.array([start for start, _ in train[:-1]])
+    logic = clock_pj * 1e-12 * time / regulation.CLOCK_PERIOD + pulse_pj * 1e-12 * np.searchsorted(starts, time, "right")
+    load_energy = cumulative(vout * load)
+    drawn = load_energy / efficiency - logic
     return {
-        "time": time, "v(vout)": vout, "v(xdut.g2)": gate, "v(en)": np.where(time > ENABLE, 1.8, 0.0),
-        "v(vddl)": np.full_like(time, 1.8), "i(llogic)": np.zeros_like(time), "v(vin)": vin,
-        "i(lpackage)": vout * load / (efficiency * vin), "i(vsense)": load,
-        "v(xdut.xpower.cb)": np.where(time > 1e-6, -0.12, -0.25),
-        "v(xdut.soft)": np.where(time < 1.5e-6, 1.8, 0.0),
+        "time": time, "v(vout)": vout, regulation.GATE: gate, "v(en)": np.where(time > ENABLE, 1.8, 0.0),
+        "v(vddl)": np.full_like(time, 1.8), "v(vin)": vin, "i(lpackage)": vout * load / (efficiency * vin),
+        "v(q_load)": cumulative(load), "v(e_load)": load_energy, "v(e_logic)": logic,
+        "v(e_stage)": 0.8 * drawn, "v(e_drive)": 0.2 * drawn,
+        "v(q_stage)": 0.8 * drawn / vdd, "v(q_drive)": 0.2 * drawn / vdd,
+        regulation.BOTTOM_PLATE: np.where(time > 1e-6, -0.12, -0.25),
+        regulation.SOFT: np.where(time < 1.5e-6, 1.8, 0.0),
     }
 
 
@@ -59,6 +70,26 @@ def test_known_answer():
     assert result["startup_us"] == pytest.approx(1e6 * (first_good - ENABLE), abs=0.01)
 
 
+def test_loss_budget_adds_up():
+    vectors = synthetic()
+    result = regulation.figures(vectors, regulation.FULL, 3.3)
+    start, stop = 2.3e-6, 2.3e-6 + 200e-9 * 2
+    span = stop - start
+    out = 1e6 * float(np.interp(stop, vectors["time"], vectors["v(e_load)"]) - np.interp(start, vectors["time"], vectors["v(e_load)"])) / span
+    losses = result["loss_ratio_uw"] + result["loss_stage_uw"] + result["loss_driver_uw"] + result["loss_logic_uw"]
+    assert out / (out + losses) == pytest.approx(0.7, abs=2e-3)
+    assert result["loss_driver_uw"] == pytest.approx(0.25 * (out + result["loss_ratio_uw"] + result["loss_stage_uw"]), rel=1e-3)
+    assert result["driver_capacitance_pf"] == pytest.approx(result["driver_charge_pc"] / 3.3, rel=1e-6)
+    assert result["transfer_charge_pc"] == pytest.approx(0.5 * 1e12 * 1e-3 * 200e-9, rel=1e-3)
+
+
+@pytest.mark.parametrize("clock_pj, pulse_pj", [(1.0, 3.0), (3.0, 1.0)])
+def test_logic_energy_split(clock_pj, pulse_pj):
+    result = regulation.figures(synthetic(clock_pj=clock_pj, pulse_pj=pulse_pj), regulation.FULL, 3.3)
+    assert result["logic_clock_pj"] == pytest.approx(clock_pj, rel=0.02)
+    assert result["logic_pulse_pj"] == pytest.approx(pulse_pj, rel=0.05)
+
+
 @pytest.mark.parametrize("ramp", [(1.34, 1.35), (1.35, 1.34)])
 def test_ripple_counts_lower_neighbour(ramp):
     result = regulation.figures(synthetic(ramp=ramp), regulation.FULL, 3.3)
@@ -73,21 +104,21 @@ def test_efficiency_scales():
 
 def test_missing_vector_fails():
     vectors = synthetic()
-    del vectors["i(llogic)"]
+    del vectors["v(e_logic)"]
     with pytest.raises(measure.MeasureError):
         regulation.figures(vectors, regulation.FULL, 3.3)
 
 
 def test_soft_start_never_ending_fails():
     vectors = synthetic()
-    vectors["v(xdut.soft)"] = np.where(vectors["time"] > ENABLE, 1.8, 0.0)
+    vectors[regulation.SOFT] = np.where(vectors["time"] > ENABLE, 1.8, 0.0)
     with pytest.raises(measure.MeasureError):
         regulation.figures(vectors, regulation.FULL, 3.3)
 
 
 def test_no_pulses_fails():
     vectors = synthetic()
-    vectors["v(xdut.g2)"] = np.zeros_like(vectors["time"])
+    vectors[regulation.GATE] = np.zeros_like(vectors["time"])
     with pytest.raises(measure.MeasureError):
         regulation.figures(vectors, regulation.FULL, 3.3)
 
