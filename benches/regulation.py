@@ -106,7 +106,7 @@ vsearch_supply search_supply 0 3.3
 rsearch_supply search_supply vin 0.1
 xdivider vddl 0 vin vout trim_ref sel_ref t4 t3 t2 t1 t0 tap coarse_tap divider
 xcomparator vddl 0 clk tap vref pulse decision comparator
-xcoarse vddl 0 clk coarse_tap vref coarse_pulse coarse comparator
+xcoarse vddl 0 clk coarse_tap vref coarse coarse
 cwire_tap tap 0 5f
 cwire_coarse_tap coarse_tap 0 5f
 cpulse_load pulse 0 10f

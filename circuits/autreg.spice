@@ -3,8 +3,7 @@
 
 xdivider vddl vss vin vout trim_ref sel_ref t4 t3 t2 t1 t0 tap coarse_tap divider
 xcomparator vddl vss clk tap vref pulse decision comparator
-* coarse threshold for the phase-2 drive limit, the same comparator on a fixed string node
-xcoarse vddl vss clk coarse_tap vref coarse_pulse coarse comparator
+xcoarse vddl vss clk coarse_tap vref coarse coarse
 xcore vin vin vout vss vddl en pulse coarse core
 xcout vout vss output_cap
 
@@ -13,5 +12,4 @@ cwire_tap tap vss 5f
 cwire_coarse_tap coarse_tap vss 5f
 cwire_pulse pulse vss 5f
 cwire_coarse coarse vss 5f
-cwire_coarse_pulse coarse_pulse vss 2f
 .ends autreg
