@@ -1,4 +1,4 @@
-# device sizes: total width, length, fingers (the generator takes width per finger)
+# device sizes (total width, length, fingers)
 array set size {
     detect_p  {0.42 10 1}
     detect_n1 {0.42 1 1}
@@ -36,20 +36,21 @@ array set size {
     d4b_n     {16 0.5 4}
 }
 
-# channels left to right, with the x of each output pin at the top edge
+# channels left to right and their output pins
 set channels {1 3 3s 2 4}
 set out_x {30 90 120 170 230}
+set out_offset 10.0
 set stages(1) {a b c}
 foreach ch {3 3s 2 4} { set stages($ch) {a b} }
 
-# phase and soft pins at the bottom centre
-set pin_x 143.0
+# bottom pins
+set pin_x 141.0
 set pin_pitch 1.5
 
 # vertical plan
-set y_soft 1.0
-set y_ph1 2.0
-set y_ph2 3.0
+set y_soft 0.5
+set y_ph1 2.5
+set y_ph2 3.5
 set y_row 4.6
 set y_hold 8.5
 set rail_h 1.0
@@ -77,7 +78,7 @@ proc rect {layer x1 y1 x2 y2} {
 proc hwire {layer y x1 x2 w} { rect $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}] }
 proc vwire {layer x y1 y2 w} { rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2 }
 
-# via stack between two layers of li m1 m2 m3 m4
+# via stack
 proc via {x y from to} {
     set layers {li m1 m2 m3 m4}
     set cuts {mcon via1 via2 via3}
@@ -96,7 +97,7 @@ proc via {x y from to} {
     }
 }
 
-# generate a device at the origin and keep its shape relative to the guard ring centre
+# generate a device
 proc dev {name key side metal {rail 1}} {
     global size dev count made
     lassign $size($key) total l nf
@@ -110,9 +111,9 @@ proc dev {name key side metal {rail 1}} {
     dict set p topc [expr {$side eq "n"}]
     dict set p botc [expr {$side eq "s"}]
     foreach s {t b l r} { dict set p viag$s [expr {[string first $s $metal] >= 0 ? 100 : 0}] }
-    # the kit names generated cells by a short hash that collides here (w 5 nf 2 and w 1 nf 1),
-    # so each parameter set is drawn into a cell of its own name and placed with getcell.
-    # a copy placed exactly on another copy is refused, so each starts apart.
+    # the kit names generated cells by a short hash, which gives two sizes here the same name,
+    # so each parameter set is drawn into a cell named by a counter and copies use getcell.
+    # a copy placed exactly on top of another is refused, so each starts apart.
     set key [list $cell $p]
     if {![info exists made($key)]} {
         set def ${cell}_[array size made]
@@ -146,7 +147,7 @@ proc dev {name key side metal {rail 1}} {
 
 proc get {name key} { global dev; return [dict get $dev($name) $key] }
 
-# bar centre and outer extent below and above it, relative to the ring centre
+# offsets from the ring centre
 proc bar_rel {name} {
     lassign [get $name pc] px1 py1 px2 py2
     set c [expr {($py1 + $py2) / 2.0}]
@@ -165,7 +166,7 @@ proc above_ring {name} {
     return [expr {$y2 + [get $name well]}]
 }
 
-# move a device so its ring centre is at x y, then draw gate bar, sources and drain strap
+# place a device and draw its gate bar, sources and drain strap
 proc place {name x y} {
     global dev
     set x [um $x]
@@ -189,7 +190,7 @@ proc place {name x y} {
     set gy2 [expr {$gy2 + $y}]
     set pcy [expr {($py1 + $py2) / 2.0 + $y}]
 
-    # gate bar, widened away from the channel to take a via
+    # gate bar, widened outward for a via
     if {$side eq "s"} {
         rect m1 $gx1 [expr {$pcy - 0.205}] $gx2 [expr {$pcy + 0.115}]
         set yb [expr {$pcy - 0.045}]
@@ -198,7 +199,7 @@ proc place {name x y} {
         set yb [expr {$pcy + 0.045}]
     }
 
-    # drains (even stripes) to a strap near the gate side
+    # drains to a strap
     set hs [expr {min(0.8, max(0.32, $w - 0.1))}]
     set inset [expr {$w >= 0.9 ? 0.45 : $w / 2.0}]
     set ys [expr {$side eq "s" ? $gy1 + $inset : $gy2 - $inset}]
@@ -237,7 +238,7 @@ proc place {name x y} {
     dict set dev($name) top [expr {$ry2 + $y}]
 }
 
-# ring top of a placed device joined up to a rail
+# ring to rail
 proc to_rail {name y_rail} {
     lassign [get $name ring] rx1 ry1 rx2 ry2
     set x [get $name cx]
@@ -245,14 +246,14 @@ proc to_rail {name y_rail} {
     rect m1 [expr {$x + $rx1}] [expr {$top - 0.115}] [expr {$x + $rx2}] $y_rail
 }
 
-# strap of a placed device carried sideways to a riser
+# strap to riser
 proc strap_to {name x_riser} {
     lassign [get $name strap] x1 x2 ys h
     hwire m2 $ys [expr {min($x1, $x_riser)}] [expr {max($x2, $x_riser)}] $h
     via $x_riser $ys m2 m3
 }
 
-# gate bar of a placed device to a riser; lands at the bar end facing the riser
+# gate bar to riser
 proc gate_to {name x_riser} {
     lassign [get $name bar] x1 x2 yb
     if {$x_riser > $x2} { set xl [expr {$x2 - 0.16}] } elseif {$x_riser < $x1} { set xl [expr {$x1 + 0.16}] } else { set xl $x_riser }
@@ -306,7 +307,7 @@ foreach ch $channels {
     }
 }
 
-# gate line of a row whose lowest outer edge is at bottom
+# gate line of a row
 proc gate_line {names bottom} {
     set d 0
     foreach n $names { if {[get $n side] eq "s"} { set d [expr {max($d, [below_bar $n])}] } }
@@ -318,10 +319,10 @@ proc row_top {names} {
     return $t
 }
 
-# column x plan
+# column plan
 set x_det 0
 foreach ch $channels xo $out_x {
-    set x0 [expr {$xo - 10.0}]
+    set x0 [expr {$xo - $out_offset}]
     set col($ch) $x0
     set x [expr {$x0 + $slot}]
     foreach n [list xls${ch}_na xls${ch}_nb xls${ch}_hold] {
@@ -352,7 +353,7 @@ foreach ch $channels xo $out_x {
     set x_det [expr {$col_right($ch) + 3.0}]
 }
 
-# detector columns: hold stage b, hold stage a, detector
+# detector columns
 set x [expr {$x_det + $slot}]
 set riser(det,hold) [expr {$x_det + $slot / 2.0}]
 set sw [expr {max([half_width xhold_bn], [half_width xhold_bp])}]
@@ -419,7 +420,7 @@ foreach names [list $row_b $row_d] {
 rect m1 $x_left [expr {$y_row - 0.24}] $x_right [expr {$y_row + 0.24}]
 rect m1 $x_left [expr {$y_row + 2.48}] $x_right [expr {$y_row + 2.96}]
 
-# supply straps beside every column
+# supply straps
 set strap_x {}
 foreach ch $channels { lappend strap_x $col($ch) }
 lappend strap_x $x_det
@@ -470,7 +471,7 @@ foreach ch $channels {
     via $xh [bar_y $ho] m1 m2
     vwire m2 $xh [expr {$y_hold - 0.2}] [bar_y $ho] 0.32
 
-    # driver stages, each output in the slot on its left
+    # driver stages
     set list $stages($ch)
     foreach st [lrange $list 0 end-1] next [lrange $list 1 end] {
         set r $riser($ch,$st)
@@ -551,7 +552,7 @@ foreach ch $channels {
         set s_inv [expr {$s + 1.84}]
         set s_nand [expr {$s + 3.22}]
 
-        # soft inverter: input from the soft line, output to the nand's b input
+        # soft inverter
         set soft_a [expr {$s + 0.905}]
         via $soft_a $y_a li m2
         set x1 [expr {$s + 1.365}]
@@ -576,7 +577,7 @@ foreach ch $channels {
     }
     set phase_a($ch) [expr {$s_nand + 1.615}]
 
-    # nand output to the inverter and up to the level shifter
+    # nand output to inverter and level shifter
     set xa [expr {$s_inv + 0.23}]
     set xy [expr {$s_nand + 2.075}]
     set yw [expr {$y_row + 0.6}]
@@ -589,14 +590,14 @@ foreach ch $channels {
     vwire m3 $xinb $yw [bar_y xls${ch}_nb] $riser_w
     via $xinb [bar_y xls${ch}_nb] m1 m3
 
-    # inverter output up to the level shifter
+    # inverter output to level shifter
     set yi [expr {$y_row + 1.45}]
     via $xin $yi li m3
     vwire m3 $xin $yi [bar_y xls${ch}_na] $riser_w
     via $xin [bar_y xls${ch}_na] m1 m3
 }
 
-# load twin on ph1, between the g1 and g3 columns
+# load twin on ph1
 set s [expr {($col_right(1) + $col(3)) / 2.0 - 8.0}]
 sc_cell tapvpwrvgnd_1 tap_twin $s
 sc_cell nand2_2 xin_twin [expr {$s + 0.46}]
@@ -605,9 +606,8 @@ via $x2 $y_a li m1
 vwire m1 $x2 [expr {$y_row + 0.2}] $y_a 0.26
 set phase_a(twin) [expr {$s + 0.46 + 1.615}]
 
-# phase lines: one pin each, one met3 line across the row, met2 drops to the nand a inputs.
-# ph2 sits one track above ph1, so its g4 drop starts two tracks lower to give both nets
-# the same met2 length.
+# ph1 and ph2 are matched, with one pin, one met3 line and three met2 drops each.
+# ph2 runs one track higher, so its g4 drop starts two tracks lower to give both the same met2 length.
 set x_ph1 $pin_x
 set x_ph2 [expr {$pin_x + $pin_pitch}]
 set x_soft [expr {$pin_x - $pin_pitch}]
