@@ -82,15 +82,18 @@ proc wire_switch {sw drain_top} {
     set pitch [dict get $sw pitch]
     set count [dict get $sw count]
     set x0 [expr {$gx1 - ($pitch - $gate_l) / 2.0}]
+    set drain_w [expr {2 * $pitch - 0.62}]
     for {set k 0} {$k <= $count} {incr k} {
         set xs [expr {$x0 + $k * $pitch}]
         if {$k % 2} {
-            rect metal2 [expr {$xs - 0.2}] [expr {$dy1 + 0.2}] [expr {$xs + 0.2}] [expr {$dy2 + 0.2}]
-            rect via1 [expr {$xs - 0.13}] [expr {$dy1 + 0.2}] [expr {$xs + 0.13}] [expr {$dy2 - 0.2}]
+            set half [expr {$drain_w / 2}]
+            rect metal1 [expr {$xs - $half + 0.05}] $dy1 [expr {$xs + $half - 0.05}] $dy2
+            rect metal2 [expr {$xs - $half}] [expr {$dy1 + 0.2}] [expr {$xs + $half}] [expr {$dy2 + 0.2}]
+            rect via1 [expr {$xs - 0.3}] [expr {$dy1 + 0.2}] [expr {$xs + 0.3}] [expr {$dy2 - 0.2}]
             # the source plate's met3 to met4 stitch sits over the drains, clear of the source via2
             rect via3 [expr {$xs - 0.16}] [expr {$dy1 + 0.3}] [expr {$xs + 0.16}] [expr {$dy2 - 0.3}]
         } else {
-            rect metal2 [expr {$xs - 0.2}] [expr {$dy1 + 0.2}] [expr {$xs + 0.2}] [expr {$dy2 - 0.2}]
+            rect metal2 [expr {$xs - 0.15}] [expr {$dy1 + 0.2}] [expr {$xs + 0.15}] [expr {$dy2 - 0.2}]
             rect via1 [expr {$xs - 0.13}] [expr {$dy1 + 0.2}] [expr {$xs + 0.13}] [expr {$dy2 - 0.2}]
             rect via2 [expr {$xs - 0.14}] [expr {$dy1 + 0.25}] [expr {$xs + 0.14}] [expr {$dy2 - 0.25}]
         }
