@@ -26,7 +26,7 @@ set strap_w 12.0
 set device_gap 2.0
 set device_y 4.0
 set pin_h 1.5
-set bus_h 10.0
+set bus_h 12.0
 
 file mkdir build/layout
 cd build/layout
