@@ -4,8 +4,11 @@ PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 export TMPDIR := /tmp
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all demo test unit-test rtl-test generated check-generated signoff pending clean
+.PHONY: all demo test unit-test rtl-test generated check-generated signoff pending clean layout
 
 all: $(VENV)/done build/cosim/autreg_trim.vvp
 
@@ -15,6 +18,14 @@ $(VENV)/done:
 	$(PYTHON_BASE) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet numpy pytest matplotlib
 	touch $@
+
+# magic exits 0 after a script error, so the log is shown and the missing GDS fails the rule
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1
+	test -f $@ || { cat build/layout/$*.log; exit 1; }
 
 generated:
 	$(PYTHON_BASE) scripts/gen_output_cap.py circuits/output_cap.spice
@@ -34,10 +45,10 @@ demo: all
 unit-test: $(VENV)/done check-generated
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all layout
 	$(SIGNOFF) run signoff/autreg.toml -j $(JOBS)
 
-test: unit-test rtl-test
+test: unit-test rtl-test layout
 	bash scripts/run_signoff.sh $(SIGNOFF) $(JOBS)
 
 clean:
