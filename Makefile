@@ -20,18 +20,31 @@ $(VENV)/done:
 	touch $@
 
 # magic exits 0 after a script error, so the log is shown and the missing GDS fails the rule
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) build/extracted/core_merged.spice
+
+build/layout/core.gds: build/layout/power_stage.gds build/layout/gate_driver.gds build/layout/phase_gen.gds
 
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
+	rm -f $@
 	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1
 	test -f $@ || { cat build/layout/$*.log; exit 1; }
+
+# the whole converter is signed off on the core's extraction with its fingers merged
+build/extracted/core_merged.spice: build/layout/core.gds scripts/merge_fingers.py
+	$(SIGNOFF) extract signoff/core.toml core
+	$(PYTHON_BASE) scripts/merge_fingers.py build/extracted/core.spice $@
 
 generated:
 	$(PYTHON_BASE) scripts/gen_output_cap.py circuits/output_cap.spice
 	$(PYTHON_BASE) scripts/gen_divider.py circuits/divider.spice
 
-check-generated:
+check-# the whole converter is signed off on the core's extraction with its fingers merged
+build/extracted/core_merged.spice: build/layout/core.gds scripts/merge_fingers.py
+	$(SIGNOFF) extract signoff/core.toml core
+	$(PYTHON_BASE) scripts/merge_fingers.py build/extracted/core.spice $@
+
+generated:
 	mkdir -p build
 	$(PYTHON_BASE) scripts/gen_output_cap.py build/output_cap.spice
 	cmp build/output_cap.spice circuits/output_cap.spice

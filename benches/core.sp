@@ -26,7 +26,7 @@ rout_source vout_source vout 0.5
 
 xdut vin vin vout 0 vddl en pulse coarse core
 
-.ic v(xdut.xpower.ct)=1.35 v(xdut.xpower.cb)=0
+.ic v(xdut.ct)=1.35 v(xdut.cb)=0
 .tran 0.1n 240n 0 1n
 
 * switch gates around the fourth request (160.5 to 183.5 ns), at half their swing

@@ -42,7 +42,7 @@ xdut vin vout 0 vddl clk en vref trim_ref sel_ref t4 t3 t2 t1 t0 decision autreg
 
 * start near regulation with the flying capacitor across the output, so that the stage must
 * carry the load from the first clocks on
-.ic v(vout)=1.36 v(xdut.xcore.xpower.ct)=1.36 v(xdut.xcore.xpower.cb)=0
+.ic v(vout)=1.36 v(xdut.xcore.ct)=1.36 v(xdut.xcore.cb)=0
 
 .tran 0.1n 1.6u 0 2n
 .meas tran valley_v min v(vout) from=0.8u to=1.6u

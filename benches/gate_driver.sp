@@ -26,7 +26,7 @@ xbsoft 0 0 0 vlogic vlogic soft sky130_fd_sc_hd__buf_2
 * switches as loads, on their own supply, vout held
 vstage vin_stage 0 {vdd}
 vout vout 0 1.35
-xstage vin_stage vout 0 g1 g2 g3 g3s g4 power_stage
+xstage vin_stage vout 0 g1 g2 g3 g3s g4 ct cb power_stage
 
 xdut vin_driver vddl 0 ph1 ph2 soft g1 g2 g3 g3s g4 gate_driver
 

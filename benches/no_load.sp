@@ -43,7 +43,7 @@ xdut vin vout 0 vddl clk en vref trim_ref sel_ref t4 t3 t2 t1 t0 decision autreg
 * 18 us holds the skip period (14.2 us at tt in the whole sign-off run of commit 2da81fb, 13.6 us
 * with en raised after a clock) with a quarter to spare; the bench fails when a second pulse is
 * missing
-.ic v(vout)=1.345 v(xdut.xcore.xpower.ct)=1.345 v(xdut.xcore.xpower.cb)=0
+.ic v(vout)=1.345 v(xdut.xcore.ct)=1.345 v(xdut.xcore.cb)=0
 
 * energy integrated by the simulator's own method, since the trapezoid rule on saved current
 * spikes is biased under the damped integration

@@ -30,7 +30,7 @@ bq 0 q i=i(vsense)
 cq q 0 1
 .ic v(q)=0
 
-xdut vin vout 0 g1 g2 g3 g3s g4 power_stage
+xdut vin vout 0 g1 g2 g3 g3s g4 ct cb power_stage
 
 .save v(q)
 .tran 0.1n 1.5u 0 1n

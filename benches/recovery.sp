@@ -47,14 +47,14 @@ iload vout 0 pwl(0 1m 2u 1m 2.01u 12m 2.15u 12m 2.16u 1m)
 xdut vin vout 0 vddl clk en vref trim_ref sel_ref t4 t3 t2 t1 t0 decision autreg
 
 * start in regulation, flying capacitor across the output
-.ic v(vout)=1.36 v(xdut.xcore.xpower.ct)=1.36 v(xdut.xcore.xpower.cb)=0
+.ic v(vout)=1.36 v(xdut.xcore.ct)=1.36 v(xdut.xcore.cb)=0
 
 .tran 0.2n 5.2u 0 2n
 .control
 run
 
 * lowest cb over every event and its recovery
-meas tran cb_min_v min v(xdut.xcore.xpower.cb) from=0.2u to=5.2u
+meas tran cb_min_v min v(xdut.xcore.cb) from=0.2u to=5.2u
 
 * drop of each event below the valley before it
 meas tran valley_before min v(vout) from=0.1u to=0.3u

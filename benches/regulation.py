@@ -22,7 +22,7 @@ VALLEY_FLOOR = 1.32
 SAME_SAMPLE = 2e-4
 # inner nets read by the bench
 GATE = "v(xdut.xcore.g2)"
-BOTTOM_PLATE = "v(xdut.xcore.xpower.cb)"
+BOTTOM_PLATE = "v(xdut.xcore.cb)"
 SOFT = "v(xdut.coarse)"
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
                     r"unable to open|cannot open|could not find|mismatched xspice", re.I | re.M)
@@ -167,7 +167,7 @@ iload load 0 pwl({pwl(plan["load"])})
 vstage vin vin_stage 0
 vdrive vin vin_drive 0
 xdut vin_stage vout 0 vddl clk en vref trim_ref sel_ref t4 t3 t2 t1 t0 decision vin_drive autreg
-.ic v(vout)={initial} v(xdut.xcore.xpower.ct)={initial} {BOTTOM_PLATE}=0
+.ic v(vout)={initial} v(xdut.xcore.ct)={initial} {BOTTOM_PLATE}=0
 
 * Charge and energy integrated by the simulator's own method: the trapezoid rule on the saved
 * current spikes reads up to four points of efficiency low under the damped integration.

@@ -1,5 +1,5 @@
 * power stage: s1..s4 and the flying capacitor
-.subckt power_stage vin vout vss g1 g2 g3 g3s g4
+.subckt power_stage vin vout vss g1 g2 g3 g3s g4 ct cb
 
 * phase 1, c_fly in series between vin and vout
 * 91 ohm per 100 um at ss_hot with 3.0 V of gate drive; 330 um keeps s1 plus s2 near 55 ohm

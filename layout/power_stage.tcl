@@ -236,7 +236,7 @@ foreach name $order pin {g1 g3 g3s g2 g4} {
     port make
 }
 
-# supply pins at the bottom edge, probe labels on the plates
+# supply pins at the bottom edge, plate pins for probing
 foreach net {vin vout vss} {
     lassign [set ${net}_strap] x1 x2
     box values [on_grid [expr {$x1 + 1}]]um 0um [on_grid [expr {$x2 - 1}]]um 1um
@@ -246,8 +246,10 @@ foreach net {vin vout vss} {
 set cx [expr {[lindex $mim_area 0] + 15}]
 box values [on_grid $cx]um [on_grid [expr {[lindex $mim_area 1] + 15}]]um [on_grid [expr {$cx + 1}]]um [on_grid [expr {[lindex $mim_area 1] + 16}]]um
 label ct c metal4
+port make
 box values [on_grid [expr {[lindex $plate_area 0] + 0.1}]]um [on_grid [expr {[lindex $plate_area 1] + 0.1}]]um [on_grid [expr {[lindex $plate_area 0] + 0.3}]]um [on_grid [expr {[lindex $plate_area 3] - 0.1}]]um
 label cb c metal3
+port make
 
 save power_stage
 writeall force {*}[cellname list children power_stage]

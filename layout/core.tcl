@@ -1,0 +1,167 @@
+# placement, um: gate driver under the switch row, phase generator under the driver's phase pins
+set driver_x 30.0
+set stage_y 52.0
+set phase_x 149.21
+set phase_y -8.96
+
+# gate lines: driver output x (driver's own frame), switch gate x, track y in the channel
+set gate_lines {
+    g1  30.0 134.7 43.8
+    g3  90.0 159.1 45.3
+    g3s 120.0 172.6 46.8
+    g2  170.0 201.3 48.3
+    g4  230.0 225.5 49.8
+}
+set driver_top 42.2
+set gate_w 0.5
+set track_w 1.0
+
+# phase lines: phase generator pin x (its own frame), driver pin x (driver's frame)
+# ph1 and ph2 jog by the same length in mirror image, so their routes add the same load
+set phase_top 2.96
+set phase_jog -3.0
+set phase_lines {
+    ph1 20.47 141.0
+    ph2 24.61 142.5
+}
+set soft_from 23.23
+set soft_to 139.5
+set soft_low -4.5
+set soft_high -1.5
+set soft_side 168.0
+set driver_pin_y 0.3
+
+# supply joins, driver's frame for its rails
+set rail_vss 4.6
+set rail_vddl 7.32
+set rail_vin 22.1
+set join_vss 42.0
+set join_vddl 44.0
+set join_stage_x 300.0
+set stage_vss_y 51.3
+set stage_vss {237.0 245.0}
+set stage_vin {110.0 120.0}
+set stage_vout {177.0 186.6}
+
+file mkdir build/layout
+cd build/layout
+file delete -force core.mag core.gds
+drc off
+crashbackups stop
+addpath $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
+load core
+units microns
+snap internal
+
+proc um {v} { expr {round($v * 200) / 200.0} }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]]um [um [expr {min($y1, $y2)}]]um \
+        [um [expr {max($x1, $x2)}]]um [um [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 w} { rect $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}] }
+proc vwire {layer x y1 y2 w} { rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2 }
+
+# via stack with landing pads
+proc via {x y from to} {
+    set layers {m1 m2 m3 m4}
+    set cuts {via1 via2 via3}
+    set cut_size {0.26 0.28 0.32}
+    set pad_size {0.38 0.44 0.5 0.6}
+    set i0 [lsearch $layers $from]
+    set i1 [lsearch $layers $to]
+    for {set i $i0} {$i < $i1} {incr i} {
+        foreach j [list $i [expr {$i + 1}]] {
+            set h [expr {[lindex $pad_size $j] / 2.0}]
+            rect [lindex $layers $j] [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+        }
+        set h [expr {[lindex $cut_size $i] / 2.0}]
+        rect [lindex $cuts $i] [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
+}
+
+proc port_label {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name center $layer
+    port make
+}
+
+# blocks
+box values 0 0 0 0
+getcell power_stage child 0 0 parent 0um ${stage_y}um
+getcell gate_driver child 0 0 parent ${driver_x}um 0um
+getcell phase_gen child 0 0 parent ${phase_x}um ${phase_y}um
+
+# gate lines
+foreach {name from to track} $gate_lines {
+    set x1 [expr {$from + $driver_x}]
+    vwire m2 $x1 [expr {$driver_top - 0.2}] $track $gate_w
+    via $x1 $track m2 m3
+    hwire m3 $track $x1 $to $track_w
+    via $to $track m2 m3
+    vwire m2 $to $track [expr {$stage_y + 1.0}] $gate_w
+}
+
+# phase lines
+set top [expr {$phase_y + $phase_top}]
+foreach {name from to} $phase_lines {
+    set x1 [expr {$from + $phase_x}]
+    set x2 [expr {$to + $driver_x}]
+    vwire m2 $x1 [expr {$top - 0.3}] $phase_jog 0.26
+    via $x1 $phase_jog m2 m3
+    hwire m3 $phase_jog $x1 $x2 0.34
+    via $x2 $phase_jog m2 m3
+    vwire m2 $x2 $phase_jog $driver_pin_y 0.26
+}
+
+# soft goes round the phase lines
+set x1 [expr {$soft_from + $phase_x}]
+set x2 [expr {$soft_to + $driver_x}]
+vwire m2 $x1 [expr {$top - 0.3}] $soft_low 0.26
+via $x1 $soft_low m2 m3
+hwire m3 $soft_low $x1 $soft_side 0.34
+via $soft_side $soft_low m2 m3
+vwire m2 $soft_side $soft_low $soft_high 0.26
+via $soft_side $soft_high m2 m3
+hwire m3 $soft_high $soft_side $x2 0.34
+via $x2 $soft_high m2 m3
+vwire m2 $x2 $soft_high $driver_pin_y 0.26
+
+# logic rails: phase generator rails out to the left, up to the driver's rails
+set vss_y [expr {$phase_y}]
+set vddl_y [expr {$phase_y + $phase_top - 0.24}]
+hwire m1 $vss_y [expr {$join_vss - 0.3}] [expr {$phase_x + 1.0}] 0.48
+hwire m1 $vddl_y [expr {$join_vddl - 0.3}] [expr {$phase_x + 1.0}] 0.48
+hwire m1 $rail_vss [expr {$join_vss - 0.3}] [expr {$driver_x + 17.0}] 1.0
+hwire m1 $rail_vddl [expr {$join_vddl - 0.3}] [expr {$driver_x + 17.0}] 1.0
+vwire m2 $join_vss $vss_y $rail_vss 1.0
+vwire m2 $join_vddl $vddl_y $rail_vddl 1.0
+foreach {x y} [list $join_vss $vss_y $join_vss $rail_vss $join_vddl $vddl_y $join_vddl $rail_vddl] {
+    via $x $y m1 m2
+}
+
+# driver ground up to the stage's ground plate, round the right end of the gate channel
+hwire m1 $rail_vss [expr {$driver_x + 260.0}] [expr {$join_stage_x + 0.5}] 1.0
+via $join_stage_x $rail_vss m1 m2
+vwire m2 $join_stage_x $rail_vss $stage_vss_y 1.0
+via $join_stage_x $stage_vss_y m2 m3
+hwire m3 $stage_vss_y [lindex $stage_vss 0] [expr {$join_stage_x + 0.5}] 1.0
+rect m3 [lindex $stage_vss 0] $stage_vss_y [lindex $stage_vss 1] [expr {$stage_y + 1.0}]
+
+# ports
+port_label vin m3 [lindex $stage_vin 0] $stage_y [lindex $stage_vin 1] [expr {$stage_y + 1.0}]
+port_label vout m3 [lindex $stage_vout 0] $stage_y [lindex $stage_vout 1] [expr {$stage_y + 1.0}]
+port_label vss m3 [lindex $stage_vss 0] [expr {$stage_y - 0.4}] [lindex $stage_vss 1] [expr {$stage_y + 1.0}]
+port_label vdrive m1 [expr {$driver_x + 12.0}] [expr {$rail_vin - 0.5}] [expr {$driver_x + 17.0}] [expr {$rail_vin + 0.5}]
+port_label vddl m2 [expr {$join_vddl - 0.5}] [expr {$vddl_y + 1.0}] [expr {$join_vddl + 0.5}] [expr {$vddl_y + 2.0}]
+foreach {name x} {en 29.915 pulse 15.165 coarse 21.605} {
+    set x [expr {$x + $phase_x}]
+    port_label $name m2 [expr {$x - 0.13}] [expr {$phase_y - 0.8}] [expr {$x + 0.13}] [expr {$phase_y - 0.1}]
+}
+
+select top cell
+gds write core.gds
+save core
+quit -noprompt
