@@ -39,12 +39,7 @@ generated:
 	$(PYTHON_BASE) scripts/gen_output_cap.py circuits/output_cap.spice
 	$(PYTHON_BASE) scripts/gen_divider.py circuits/divider.spice
 
-check-# the whole converter is signed off on the core's extraction with its fingers merged
-build/extracted/core_merged.spice: build/layout/core.gds scripts/merge_fingers.py
-	$(SIGNOFF) extract signoff/core.toml core
-	$(PYTHON_BASE) scripts/merge_fingers.py build/extracted/core.spice $@
-
-generated:
+check-generated:
 	mkdir -p build
 	$(PYTHON_BASE) scripts/gen_output_cap.py build/output_cap.spice
 	cmp build/output_cap.spice circuits/output_cap.spice

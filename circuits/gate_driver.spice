@@ -88,11 +88,11 @@ xd2b_p g2 d2a vin vin sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd
 xd2b_n g2 d2a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * g3 driver
-* 20 um nfet so that s3 is off before s4 lets go of cb; 20 um pfet turns s3 on after s4
-xd3a_p d3a ls3_b vin vin sky130_fd_pr__pfet_g5v0d10v5 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xd3a_n d3a ls3_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xd3b_p g3 d3a vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xd3b_n g3 d3a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 17 um nfet so that s3 is off before s4 lets go of cb; 17 um pfet turns s3 on after s4
+xd3a_p d3a ls3_b vin vin sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xd3a_n d3a ls3_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd3b_p g3 d3a vin vin sky130_fd_pr__pfet_g5v0d10v5 w=17 l=0.5 ad=4.93 as=4.93 pd=34.58 ps=34.58
+xd3b_n g3 d3a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=17 l=0.5 ad=4.93 as=4.93 pd=34.58 ps=34.58
 
 * g3s driver
 * sized for the 60 um segment, a third of the s3 channel
@@ -102,11 +102,11 @@ xd3sb_p g3s d3sa vin vin sky130_fd_pr__pfet_g5v0d10v5 w=9 l=0.5 ad=2.61 as=2.61 
 xd3sb_n g3s d3sa vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * g4 driver
-* Cb floats whenever s4 is off, and the gate edges of s1 and s3 couple into it. The 32 um
-* pfet turns s4 on before s3 and the 16 um nfet turns it off after s3.
-xd4a_p d4a ls4_b vin vin sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xd4a_n d4a ls4_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd4b_p g4 d4a vin vin sky130_fd_pr__pfet_g5v0d10v5 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xd4b_n g4 d4a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Cb floats whenever s4 is off, and the gate edges of s1 and s3 couple into it. The 38 um
+* pfet turns s4 on before s3 and the 19 um nfet turns it off after s3.
+xd4a_p d4a ls4_b vin vin sky130_fd_pr__pfet_g5v0d10v5 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xd4a_n d4a ls4_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xd4b_p g4 d4a vin vin sky130_fd_pr__pfet_g5v0d10v5 w=38 l=0.5 ad=11 as=11 pd=76.58 ps=76.58
+xd4b_n g4 d4a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=19 l=0.5 ad=5.51 as=5.51 pd=38.58 ps=38.58
 
 .ends gate_driver

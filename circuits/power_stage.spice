@@ -8,14 +8,14 @@ xs1 ct g1 vin vin sky130_fd_pr__pfet_g5v0d10v5 w=330 l=0.5 nf=33 ad=95.7 as=95.7
 xs2 cb g2 vout vss sky130_fd_pr__nfet_g5v0d10v5 w=320 l=0.5 nf=32 ad=92.8 as=92.8 pd=640.6 ps=640.6
 
 * phase 2, c_fly across vout
-* s3 and its soft segment make 250 um, about 35 ohm at ss_hot; phase 2 lasts longer than phase 1
-xs3 ct g3 vout vss sky130_fd_pr__nfet_g5v0d10v5 w=190 l=0.5 nf=19 ad=55.1 as=55.1 pd=380.6 ps=380.6
+* s3 and its soft segment make 220 um, about 39 ohm at ss_hot; phase 2 lasts longer than phase 1
+xs3 ct g3 vout vss sky130_fd_pr__nfet_g5v0d10v5 w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=320.6 ps=320.6
 * the only part of s3 on while the output is below the coarse threshold; 60 um still carries 1 mA
 * to 1.34 V at ss_hot and 3.0 V, and from vout = 0 at ff_cold and 3.6 V it saturates near 20 mA
 xs3s ct g3s vout vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 nf=6 ad=17.4 as=17.4 pd=120.6 ps=120.6
-* full drive and no body bias, 15 ohm at ss_hot; the s4 share of the phase-2 loop sets how far
-* cb falls below vss when c_fly is put across vout
-xs4 cb g4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=20 ad=58 as=58 pd=400.6 ps=400.6
+* full drive and no body bias, 12 ohm at ss_hot; the s4 share of the phase-2 loop sets how far
+* cb falls below vss when c_fly is put across vout, so s4 is made wider than s3
+xs4 cb g4 vss vss sky130_fd_pr__nfet_g5v0d10v5 w=240 l=0.5 nf=24 ad=69.6 as=69.6 pd=480.6 ps=480.6
 
 * flying capacitor, 81 units of 30 by 30 um (the largest the PDK draws), top plate on ct
 xc01 ct cb sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -1,14 +1,14 @@
 # placement, um: gate driver under the switch row, phase generator under the driver's phase pins
 set driver_x 30.0
 set stage_y 52.0
-set phase_x 149.21
+set phase_x 152.43
 set phase_y -8.96
 
 # gate lines: driver output x (driver's own frame), switch gate x, track y in the channel
 set gate_lines {
     g1  30.0 134.7 43.8
     g3  90.0 159.1 45.3
-    g3s 120.0 172.6 46.8
+    g3s 120.0 170.2 46.8
     g2  170.0 201.3 48.3
     g4  230.0 225.5 49.8
 }
@@ -21,10 +21,10 @@ set track_w 1.0
 set phase_top 2.96
 set phase_jog -3.0
 set phase_lines {
-    ph1 20.47 141.0
-    ph2 24.61 142.5
+    ph1 17.25 141.0
+    ph2 21.39 142.5
 }
-set soft_from 23.23
+set soft_from 20.01
 set soft_to 139.5
 set soft_low -4.5
 set soft_high -1.5
@@ -38,10 +38,10 @@ set rail_vin 22.1
 set join_vss 42.0
 set join_vddl 44.0
 set join_stage_x 300.0
-set stage_vss_y 51.3
+set stage_vss_y 50.5
 set stage_vss {237.0 245.0}
 set stage_vin {110.0 120.0}
-set stage_vout {177.0 186.6}
+set stage_vout {175.5 183.5}
 
 file mkdir build/layout
 cd build/layout
@@ -142,13 +142,13 @@ foreach {x y} [list $join_vss $vss_y $join_vss $rail_vss $join_vddl $vddl_y $joi
     via $x $y m1 m2
 }
 
-# driver ground up to the stage's ground plate, round the right end of the gate channel
+# driver ground up to the stage's ground plate on met4, over the gate channel's right end
 hwire m1 $rail_vss [expr {$driver_x + 260.0}] [expr {$join_stage_x + 0.5}] 1.0
 via $join_stage_x $rail_vss m1 m2
 vwire m2 $join_stage_x $rail_vss $stage_vss_y 1.0
-via $join_stage_x $stage_vss_y m2 m3
-hwire m3 $stage_vss_y [lindex $stage_vss 0] [expr {$join_stage_x + 0.5}] 1.0
-rect m3 [lindex $stage_vss 0] $stage_vss_y [lindex $stage_vss 1] [expr {$stage_y + 1.0}]
+via $join_stage_x $stage_vss_y m2 m4
+hwire m4 $stage_vss_y [lindex $stage_vss 0] [expr {$join_stage_x + 0.5}] 1.0
+rect m4 [lindex $stage_vss 0] $stage_vss_y [lindex $stage_vss 1] [expr {$stage_y + 1.0}]
 
 # ports
 port_label vin m3 [lindex $stage_vin 0] $stage_y [lindex $stage_vin 1] [expr {$stage_y + 1.0}]
@@ -156,7 +156,7 @@ port_label vout m3 [lindex $stage_vout 0] $stage_y [lindex $stage_vout 1] [expr 
 port_label vss m3 [lindex $stage_vss 0] [expr {$stage_y - 0.4}] [lindex $stage_vss 1] [expr {$stage_y + 1.0}]
 port_label vdrive m1 [expr {$driver_x + 12.0}] [expr {$rail_vin - 0.5}] [expr {$driver_x + 17.0}] [expr {$rail_vin + 0.5}]
 port_label vddl m2 [expr {$join_vddl - 0.5}] [expr {$vddl_y + 1.0}] [expr {$join_vddl + 0.5}] [expr {$vddl_y + 2.0}]
-foreach {name x} {en 29.915 pulse 15.165 coarse 21.605} {
+foreach {name x} {en 26.695 pulse 11.945 coarse 18.385} {
     set x [expr {$x + $phase_x}]
     port_label $name m2 [expr {$x - 0.13}] [expr {$phase_y - 0.8}] [expr {$x + 0.13}] [expr {$phase_y - 0.1}]
 }

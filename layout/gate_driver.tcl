@@ -22,18 +22,18 @@ array set size {
     d2a_n     {5 0.5 2}
     d2b_p     {40 0.5 10}
     d2b_n     {30 0.5 8}
-    d3a_p     {7 0.5 2}
-    d3a_n     {2.5 0.5 1}
-    d3b_p     {20 0.5 5}
-    d3b_n     {20 0.5 5}
+    d3a_p     {6 0.5 2}
+    d3a_n     {2 0.5 1}
+    d3b_p     {17 0.5 5}
+    d3b_n     {17 0.5 5}
     d3sa_p    {2 0.5 1}
     d3sa_n    {1 0.5 1}
     d3sb_p    {9 0.5 2}
     d3sb_n    {6 0.5 2}
-    d4a_p     {6 0.5 2}
-    d4a_n     {4 0.5 1}
-    d4b_p     {32 0.5 8}
-    d4b_n     {16 0.5 4}
+    d4a_p     {7 0.5 2}
+    d4a_n     {5 0.5 1}
+    d4b_p     {38 0.5 8}
+    d4b_n     {19 0.5 4}
 }
 
 # channels left to right and their output pins

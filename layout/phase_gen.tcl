@@ -5,7 +5,6 @@ set row {
     xdelay2b   dlygate4sd3_1 0
     tap_1      tapvpwrvgnd_1 0
     xdelay2c   dlygate4sd1_1 0
-    xdelay2d   dlygate4sd1_1 0
     xpulse_inv inv_1         0
     xgate1     nor3_1        1
     xbuf1a     inv_1         0
@@ -18,7 +17,6 @@ set row {
     xbuf2a     inv_1         1
     xgate2     nor3_1        0
     xen_inv    inv_1         1
-    xdelay1d   dlygate4sd1_1 1
     xdelay1c   dlygate4sd1_1 1
     tap_4      tapvpwrvgnd_1 0
     xdelay1b   dlygate4sd3_1 1
@@ -28,13 +26,13 @@ set row {
 
 # port x, um from the left edge
 # A port moved off its cell pin jogs on met2 just inside the edge, so it must stay clear of
-# the neighbouring ports' routes. ph1 and ph2 stay mirrored about the row centre (22.54 um).
-set pin_x(en)     29.915
-set pin_x(pulse)  15.165
-set pin_x(coarse) 21.605
-set pin_x(ph1)    20.470
-set pin_x(soft)   23.230
-set pin_x(ph2)    24.610
+# the neighbouring ports' routes. ph1 and ph2 stay mirrored about the row centre (19.32 um).
+set pin_x(en)     26.695
+set pin_x(pulse)  11.945
+set pin_x(coarse) 18.385
+set pin_x(ph1)    17.250
+set pin_x(soft)   20.010
+set pin_x(ph2)    21.390
 
 # cell widths and pin access points (x in the unmirrored cell), um
 array set width {
@@ -140,8 +138,8 @@ proc at {name pin} {
 }
 
 # delay lines
-foreach {from to} {xdelay2a xdelay2b xdelay2b xdelay2c xdelay2c xdelay2d
-                   xdelay1a xdelay1b xdelay1b xdelay1c xdelay1c xdelay1d} {
+foreach {from to} {xdelay2a xdelay2b xdelay2b xdelay2c
+                   xdelay1a xdelay1b xdelay1b xdelay1c} {
     set x1 [at $from X]
     set x2 [at $to A]
     land $x1 $mid
@@ -150,13 +148,13 @@ foreach {from to} {xdelay2a xdelay2b xdelay2b xdelay2c xdelay2c xdelay2d
 }
 
 # late phases into the gates
-set x1 [at xdelay2d X]
+set x1 [at xdelay2c X]
 set x2 [at xgate1 B]
 land $x1 $top
 land $x2 $top
 run metal1 0.23 [list $x1 $top $x2 $top]
 
-set x1 [at xdelay1d X]
+set x1 [at xdelay1c X]
 set x2 [at xgate2 A]
 land $x1 $top
 land $x2 $high

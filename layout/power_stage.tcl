@@ -2,10 +2,10 @@
 set finger_w 10
 set gate_l 0.5
 set fingers(s1) 33
-set fingers(s3) 19
+set fingers(s3) 16
 set fingers(s3s) 6
 set fingers(s2) 32
-set fingers(s4) 20
+set fingers(s4) 24
 
 # flying capacitor units
 set unit_w 30
@@ -16,7 +16,7 @@ set units_y 9
 # gate pins on met2 at the bottom edge, x of centre (um)
 set pin_x(g1) 134.7
 set pin_x(g3) 159.1
-set pin_x(g3s) 172.6
+set pin_x(g3s) 170.2
 set pin_x(g2) 201.3
 set pin_x(g4) 225.5
 
