@@ -16,14 +16,14 @@ rlogic vlogic vddl_package 1
 llogic vddl_package vddl 1n
 vtester vtester 0 {vddl}
 
-* clock held low from 0.3 to 1.05 us, as a clock gate stops it
+* clock held low from 0.3 to 1.15 us, as a clock gate stops it
 vclk_drive clk_drive 0 pulse(0 {vddl} 10n 1n 1n 24n 50n)
-vclk_gate clk_gate 0 pwl(0 1 0.3u 1 0.301u 0 1.05u 0 1.051u 1)
+vclk_gate clk_gate 0 pwl(0 1 0.3u 1 0.301u 0 1.15u 0 1.151u 1)
 bclk clk_gated 0 v=v(clk_drive)*v(clk_gate)
 xbclk clk_gated 0 0 vtester vtester clk sky130_fd_sc_hd__buf_2
 
-* en low from 3.3 to 4.05 us
-ven_drive en_drive 0 pwl(0 {vddl} 3.3u {vddl} 3.301u 0 4.05u 0 4.051u {vddl})
+* en low from 3.3 to 4.15 us
+ven_drive en_drive 0 pwl(0 {vddl} 3.3u {vddl} 3.301u 0 4.15u 0 4.151u {vddl})
 xben en_drive 0 0 vtester vtester en sky130_fd_sc_hd__buf_2
 
 * code 16, no trim
@@ -49,34 +49,34 @@ xdut vin vout 0 vddl clk en vref trim_ref sel_ref t4 t3 t2 t1 t0 decision autreg
 * start in regulation, flying capacitor across the output
 .ic v(vout)=1.36 v(xdut.xcore.ct)=1.36 v(xdut.xcore.cb)=0
 
-.tran 0.2n 5.2u 0 2n
+.tran 0.2n 5.3u 0 2n
 .control
 run
 
 * lowest cb over every event and its recovery
-meas tran cb_min_v min v(xdut.xcore.cb) from=0.2u to=5.2u
+meas tran cb_min_v min v(xdut.xcore.cb) from=0.2u to=5.3u
 
 * drop of each event below the valley before it
 meas tran valley_before min v(vout) from=0.1u to=0.3u
 meas tran low_stop min v(vout) from=0.3u to=1.9u
 meas tran low_overload min v(vout) from=2.0u to=3.2u
-meas tran low_enable min v(vout) from=3.3u to=5.2u
+meas tran low_enable min v(vout) from=3.3u to=5.3u
 let drop_stop_mv = 1e3 * (valley_before - low_stop)
 let drop_overload_mv = 1e3 * (valley_before - low_overload)
 let drop_enable_mv = 1e3 * (valley_before - low_enable)
 
 * time from each event's end until the output last rises through 1.32 V, and the lowest
 * output after that
-meas tran back_stop when v(vout)=1.32 rise=last from=1.05u to=1.9u
+meas tran back_stop when v(vout)=1.32 rise=last from=1.15u to=1.9u
 meas tran back_overload when v(vout)=1.32 rise=last from=2.15u to=3.2u
-meas tran back_enable when v(vout)=1.32 rise=last from=4.05u to=5.2u
+meas tran back_enable when v(vout)=1.32 rise=last from=4.15u to=5.3u
 let after_stop = back_stop + 50n
 let after_overload = back_overload + 50n
 let after_enable = back_enable + 50n
 meas tran floor_stop min v(vout) from=$&after_stop to=1.9u
 meas tran floor_overload min v(vout) from=$&after_overload to=3.2u
-meas tran floor_enable min v(vout) from=$&after_enable to=5.2u
-let recovery_us = 1e6 * max(max(back_stop - 1.05u, back_overload - 2.15u), back_enable - 4.05u)
+meas tran floor_enable min v(vout) from=$&after_enable to=5.3u
+let recovery_us = 1e6 * max(max(back_stop - 1.15u, back_overload - 2.15u), back_enable - 4.15u)
 let settled_floor_v = min(min(floor_stop, floor_overload), floor_enable)
 print cb_min_v drop_stop_mv drop_overload_mv drop_enable_mv recovery_us settled_floor_v
 .endc

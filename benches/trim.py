@@ -129,6 +129,8 @@ def measure_deck(vddl, vdd, parts):
         lines += [f"alter vdrive_t{bit} dc={level(code, bit, vddl):g}" for bit in (4, 3, 2, 1, 0)]
         lines += ["op", f"let tap_{code} = v(tap)", f"let top_{code} = v(vout)", f"print tap_{code} top_{code}"]
     lines += [f"alter vdrive_t{bit} dc={level(THRESHOLD_CODE, bit, vddl):g}" for bit in (4, 3, 2, 1, 0)]
+    # tap time constant at code 14 with the clock low
+    lines += time_constant_lines("vout_source", "tap")
     # shell variables, since a vector made by let is lost when tran opens a new plot
     bisection = f"""set low = {SEARCH_LOW}
 set high = {SEARCH_HIGH}
@@ -162,6 +164,15 @@ meas tran down_final find v(tap) at=1659.5n"""
 """
 
 
+def time_constant_lines(source, node):
+    """Control lines that print tap_time_constant_ns, 1 / (2 pi f) at the -3 dB corner of node
+    over source."""
+    return [f"alter {source} acmag=1", "ac dec 40 1meg 100g", f"meas ac tap_low find vdb({node}) at=1meg",
+            "let tap_edge = tap_low - 3", f"meas ac tap_corner when vdb({node})=$&tap_edge fall=1",
+            "let tap_time_constant_ns = 1e9 / (2 * 3.14159265 * tap_corner)", "print tap_time_constant_ns",
+            f"alter {source} acmag=0"]
+
+
 def values(output):
     found = {}
     for name, value in re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", output, re.M):
@@ -175,6 +186,7 @@ def figures(found, vddl):
         threshold_at_code = found["threshold_at_code"]
         taps = {name: found[name] for name in ("up_tap", "up_final", "down_tap", "down_final")}
         trimmed = int(round(found["found"]))
+        found["tap_time_constant_ns"]
         done = found["done_level"]
         same = abs(found["initial_tap"] - found[f"tap_{int(round(found['initial_code']))}"])
     except KeyError as missing:
@@ -201,6 +213,7 @@ def figures(found, vddl):
         "threshold_31_v": threshold[-1],
         "span_margin_mv": 1e3 * min(TARGET - threshold[0], threshold[CODES - 1 - RUN_OFFSET] - TARGET),
         "comparator_offset_mv": 1e3 * (compared - 0.9),
+        "tap_time_constant_ns": found["tap_time_constant_ns"],
         "tap_error_mv": 1e3 * max(abs(taps["up_tap"] - taps["up_final"]) / ratio[SETTLE_TO],
                                   abs(taps["down_tap"] - taps["down_final"]) / ratio[SETTLE_FROM]),
     }

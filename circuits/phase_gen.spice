@@ -22,11 +22,9 @@ xbuf2b n2_b vss vss vddl vddl ph2 sky130_fd_sc_hd__inv_2
 * About 1.1 ns at ff_cold and 1.6 ns at ss_hot. Together with the thick-oxide drivers this
 * gives 1.1 to 2.2 ns of dead time at the switch gates, so change it only with the drivers.
 xdelay1a ph1 vss vss vddl vddl d1 sky130_fd_sc_hd__dlygate4sd3_1
-xdelay1b d1 vss vss vddl vddl d1_late sky130_fd_sc_hd__dlygate4sd3_1
-xdelay1c d1_late vss vss vddl vddl late1 sky130_fd_sc_hd__dlygate4sd1_1
+xdelay1b d1 vss vss vddl vddl late1 sky130_fd_sc_hd__dlygate4sd3_1
 xdelay2a ph2 vss vss vddl vddl d2 sky130_fd_sc_hd__dlygate4sd3_1
-xdelay2b d2 vss vss vddl vddl d2_late sky130_fd_sc_hd__dlygate4sd3_1
-xdelay2c d2_late vss vss vddl vddl late2 sky130_fd_sc_hd__dlygate4sd1_1
+xdelay2b d2 vss vss vddl vddl late2 sky130_fd_sc_hd__dlygate4sd3_1
 
 * phase-2 drive limit
 * The coarse comparator's latched decision is high while the output is below the coarse

@@ -1,7 +1,7 @@
 # placement, um: gate driver under the switch row, phase generator under the driver's phase pins
 set driver_x 30.0
 set stage_y 52.0
-set phase_x 152.43
+set phase_x 155.65
 set phase_y -8.96
 
 # gate lines: driver output x (driver's own frame), switch gate x, track y in the channel
@@ -21,10 +21,10 @@ set track_w 1.0
 set phase_top 2.96
 set phase_jog -3.0
 set phase_lines {
-    ph1 17.25 141.0
-    ph2 21.39 142.5
+    ph1 14.03 141.0
+    ph2 18.17 142.5
 }
-set soft_from 20.01
+set soft_from 16.79
 set soft_to 139.5
 set soft_low -4.5
 set soft_high -1.5
@@ -156,7 +156,7 @@ port_label vout m3 [lindex $stage_vout 0] $stage_y [lindex $stage_vout 1] [expr 
 port_label vss m3 [lindex $stage_vss 0] [expr {$stage_y - 0.4}] [lindex $stage_vss 1] [expr {$stage_y + 1.0}]
 port_label vdrive m1 [expr {$driver_x + 12.0}] [expr {$rail_vin - 0.5}] [expr {$driver_x + 17.0}] [expr {$rail_vin + 0.5}]
 port_label vddl m2 [expr {$join_vddl - 0.5}] [expr {$vddl_y + 1.0}] [expr {$join_vddl + 0.5}] [expr {$vddl_y + 2.0}]
-foreach {name x} {en 26.695 pulse 11.945 coarse 18.385} {
+foreach {name x} {en 23.475 pulse 8.725 coarse 15.165} {
     set x [expr {$x + $phase_x}]
     port_label $name m2 [expr {$x - 0.13}] [expr {$phase_y - 0.8}] [expr {$x + 0.13}] [expr {$phase_y - 0.1}]
 }

@@ -4,7 +4,6 @@ set row {
     xdelay2a   dlygate4sd3_1 0
     xdelay2b   dlygate4sd3_1 0
     tap_1      tapvpwrvgnd_1 0
-    xdelay2c   dlygate4sd1_1 0
     xpulse_inv inv_1         0
     xgate1     nor3_1        1
     xbuf1a     inv_1         0
@@ -17,7 +16,6 @@ set row {
     xbuf2a     inv_1         1
     xgate2     nor3_1        0
     xen_inv    inv_1         1
-    xdelay1c   dlygate4sd1_1 1
     tap_4      tapvpwrvgnd_1 0
     xdelay1b   dlygate4sd3_1 1
     xdelay1a   dlygate4sd3_1 1
@@ -26,13 +24,13 @@ set row {
 
 # port x, um from the left edge
 # A port moved off its cell pin jogs on met2 just inside the edge, so it must stay clear of
-# the neighbouring ports' routes. ph1 and ph2 stay mirrored about the row centre (19.32 um).
-set pin_x(en)     26.695
-set pin_x(pulse)  11.945
-set pin_x(coarse) 18.385
-set pin_x(ph1)    17.250
-set pin_x(soft)   20.010
-set pin_x(ph2)    21.390
+# the neighbouring ports' routes. ph1 and ph2 stay mirrored about the row centre (16.10 um).
+set pin_x(en)     23.475
+set pin_x(pulse)  8.725
+set pin_x(coarse) 15.165
+set pin_x(ph1)    14.030
+set pin_x(soft)   16.790
+set pin_x(ph2)    18.170
 
 # cell widths and pin access points (x in the unmirrored cell), um
 array set width {
@@ -138,8 +136,8 @@ proc at {name pin} {
 }
 
 # delay lines
-foreach {from to} {xdelay2a xdelay2b xdelay2b xdelay2c
-                   xdelay1a xdelay1b xdelay1b xdelay1c} {
+foreach {from to} {xdelay2a xdelay2b
+                   xdelay1a xdelay1b} {
     set x1 [at $from X]
     set x2 [at $to A]
     land $x1 $mid
@@ -148,13 +146,13 @@ foreach {from to} {xdelay2a xdelay2b xdelay2b xdelay2c
 }
 
 # late phases into the gates
-set x1 [at xdelay2c X]
+set x1 [at xdelay2b X]
 set x2 [at xgate1 B]
 land $x1 $top
 land $x2 $top
 run metal1 0.23 [list $x1 $top $x2 $top]
 
-set x1 [at xdelay1c X]
+set x1 [at xdelay1b X]
 set x2 [at xgate2 A]
 land $x1 $top
 land $x2 $high

@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -8,7 +9,7 @@ import trim  # noqa: E402
 
 
 def log_values(offset=0.0, lsb=0.0041, bottom=1.2935, up=(0.6000, 0.6001), down=(0.6700, 0.6700)):
-    found = {"found": 17, "done_level": 1.8, "initial_code": 0}
+    found = {"found": 17, "done_level": 1.8, "initial_code": 0, "tap_time_constant_ns": 1.9}
     for code in range(32):
         threshold = bottom + lsb * code
         found[f"top_{code}"] = 1.35
@@ -50,7 +51,24 @@ def test_largest_step_is_found():
     assert result["step_mv"] == pytest.approx(4.1 + 3.0, abs=0.05)
 
 
+def run_time_constant(ohms, farads, tmp_path):
+    deck = "\n".join(["* rc", "vsource in 0 dc 1", f"r1 in tap {ohms}", f"c1 tap 0 {farads}", ".control", "op",
+                      *trim.time_constant_lines("vsource", "tap"), ".endc", ".end", ""])
+    (tmp_path / "rc.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "rc.sp"], cwd=tmp_path, capture_output=True, text=True)
+    return trim.values(done.stdout)["tap_time_constant_ns"]
+
+
+def test_time_constant_known_answer(tmp_path):
+    assert run_time_constant(1e3, 2e-12, tmp_path) == pytest.approx(2.0, rel=0.02)
+    assert run_time_constant(2e3, 2e-12, tmp_path) == pytest.approx(4.0, rel=0.02)
+
+
 def test_missing_or_garbled_fails():
+    values = log_values()
+    del values["tap_time_constant_ns"]
+    with pytest.raises(SystemExit):
+        trim.figures(values, 1.8)
     values = log_values()
     del values["tap_17"]
     with pytest.raises(SystemExit):
