@@ -8,7 +8,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all demo test unit-test rtl-test generated check-generated signoff pending clean layout
+.PHONY: all demo test unit-test rtl-test generated check-generated signoff pending clean layout crossings
 
 all: $(VENV)/done build/cosim/autreg_trim.vvp
 
@@ -55,6 +55,17 @@ unit-test: $(VENV)/done check-generated
 
 signoff: all layout
 	$(SIGNOFF) run signoff/autreg.toml -j $(JOBS)
+
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+
+# the picture of the core in doc/, drawn from the built layout
+doc/core_layout.png: build/layout/core.gds scripts/plot_layout.py
+	$(PYTHON_KLAYOUT) scripts/plot_layout.py build/layout/core.gds $@
+
+# the specification's crossings, once outside CI; both runs go to the end, failures too
+crossings: all layout
+	-$(SIGNOFF) run signoff/crossings/autreg.toml -j $(JOBS)
+	-$(SIGNOFF) run signoff/crossings/core.toml -j $(JOBS)
 
 test: unit-test rtl-test layout
 	bash scripts/run_signoff.sh $(SIGNOFF) $(JOBS)

@@ -310,11 +310,14 @@ def figures(vectors, plan, vdd):
         window = measure.window_slice(time, enabled[0], enabled[0] + 2e-6)
         result["startup_peak_ma"] = 1e3 * float(np.abs(measure.vector(vectors, "i(lpackage)")[window]).max())
     result["cb_min_v"] = float(measure.vector(vectors, BOTTOM_PLATE)[time >= enabled[0]].min())
-    soft = measure.vector(vectors, SOFT)
-    released = measure.rising_edges(time, -soft, -0.5 * float(np.median(vddl_pin)), enabled[0])
-    if len(released) == 0:
-        raise measure.MeasureError("soft start never ended")
-    result["soft_release_us"] = 1e6 * (released[0] - enabled[0])
+
+    # end of the phase-2 drive limit after a start from 0 V; a run from near regulation has none
+    if plan["step_at"]:
+        soft = measure.vector(vectors, SOFT)
+        released = measure.rising_edges(time, -soft, -0.5 * float(np.median(vddl_pin)), enabled[0])
+        if len(released) == 0:
+            raise measure.MeasureError("soft start never ended")
+        result["soft_release_us"] = 1e6 * (released[0] - enabled[0])
     return result
 
 

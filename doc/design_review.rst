@@ -1,10 +1,12 @@
 AUTREG design review
 ====================
 
-The plan was reviewed twice by readers who had only the specification and the plan, and who worked
-concrete cases through it by hand. Nothing was simulated in either review. The table keeps each
-failing case that held for the plan, its severity, the change made and the bench, row or run that
-covers it now. Rows marked open are listed in ``signoff/pending``.
+The plan was reviewed three times by readers who had only the specification and the plan, and who
+worked concrete cases through it by hand. The third reader also had the first circuit and its
+results. Nothing was simulated in the reviews themselves, except that case L6 comes from a
+simulation of the first circuit. The table keeps each failing case that held for the plan, its
+severity, the change made and the bench, row or run that covers it now. Rows marked open are
+listed in ``signoff/pending``.
 
 First review
 ------------
@@ -31,9 +33,9 @@ First review
      - From enable at 3.6 V and ff_cold the first phase-2 intervals drive cb toward -2.5 V, and
        the S2 and S4 drains clamp it near -0.8 V with peaks near 200 mA.
      - serious
-     - Soft start: S3 is split into a 20 um segment and a 360 um main segment, and only the
-       segment conducts in phase 2 until soft start ends. S4 is sized at about half of S3's
-       resistance, so cb also stays up in steady phase 2 at 3.6 V.
+     - Soft start: S3 is split into a 60 um segment and a 160 um main segment, and only the
+       segment conducts in phase 2 while the output is below the coarse threshold (L6). S4 is
+       wider than S3, so cb also stays up in steady phase 2 at 3.6 V.
      - ``regulation.cb_min_v`` at every corner and both inputs, own row ``cb_floor``
        (at least -0.3 V)
    * - R3
@@ -78,7 +80,8 @@ First review
      - Timing budgets were set at ss_cold only, while the thick-oxide drivers are slowest hot.
      - minor
      - Dead time of 1 to 3 ns and at most 5 ns from decision to phase 1 at every corner.
-     - open: the drawn blocks' own bench, listed as pending
+     - row ``decision_to_phase1`` of ``signoff/phase_gen.toml`` and the dead-time rows of
+       ``signoff/core.toml``, at every corner on the extracted layouts
    * - R9
      - A thin-oxide NMOS tap selector has no overdrive at ss_cold and 1.71 V.
      - minor
@@ -123,7 +126,9 @@ Second review
    * - S3
      - Soft start that ends only on a skipped cycle may never end at ss_hot, 3.0 V and 1 mA.
      - serious
-     - Soft start also ends 64 clocks after enable, whether or not a cycle was skipped.
+     - First a 64-clock timeout. Now soft start ends when the output passes the coarse
+       threshold (L6), and the 60 um soft segment carries 1 mA to 1.34 V at ss_hot and 3.0 V,
+       above that threshold.
      - own row ``soft_release`` (``regulation.soft_release_us``, at most 4 us) at every corner
        and both inputs
    * - S4
@@ -133,3 +138,82 @@ Second review
      - The regulation bench ramps the load slowly from 1 to 0.8 mA and takes its valleys and
        pulse-to-pulse ripple into the reported extremes.
      - rows ``regulation_low``, ``regulation_high`` and ``ripple``
+
+Third review: drawn core, model and the first circuit
+-----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - Three separately drawn blocks leave every route between them (phase lines, gate lines)
+       in no layout, so their load and the symmetry of the phase paths are never extracted.
+     - serious
+     - A fourth drawn cell, core, places power_stage, gate_driver and phase_gen and draws every
+       route between them. The switches sit in one row under the array, the driver channels
+       under the switches and the phase generator under the driver's phase pins.
+     - ``signoff/core.toml`` (DRC, LVS, dead times and route skew on the extraction); every row
+       of ``signoff/autreg.toml`` runs on the core's extraction
+   * - L2
+     - Mirror-image channels would undo the deliberate skews that hold cb up.
+     - serious
+     - Only ph1 and ph2 are matched, from identical inv_2 buffers to three nand2 inputs each
+       (a load twin on ph1) on equal routes. The channels keep their own skews.
+     - rows ``dead_time_min``, ``dead_time_max`` (1 to 3 ns) and ``route_skew`` (50 ps) of
+       ``signoff/core.toml`` at every corner
+   * - L3
+     - Finger-level extraction makes the whole-circuit runs slower.
+     - serious
+     - Measured: the function bench at tt took 41 s on the schematic, 108 s on Magic's
+       finger-level extraction and 49 s on the extraction with its fingers merged by
+       ``scripts/merge_fingers.py`` (``extracted = "build/extracted/core_merged.spice"``).
+       Benches start near regulation where their rows allow.
+     - wall time of each configuration, printed by ``.ci/run`` and given in the README
+   * - L4
+     - Efficiency at ff_cold and 3.6 V was 62.8%, 0.8 points over the row.
+     - serious
+     - The figure was low by about four points because of how it was measured (design notes,
+       "Efficiency read up to four points low"). Switches were narrowed to the 55 ohm loop
+       budget at ss_hot and the drivers scaled with them. The extracted netlist is read for the
+       capacitance of the switch gates, ct and cb.
+     - row ``efficiency`` at every corner and both inputs on the extracted core; the
+       ``switched_charge`` row of ``signoff/gate_driver.toml``
+   * - L5
+     - About 170 uW at ff_cold and 3.6 V were not explained by the plan's loss terms.
+     - serious
+     - The missing power was the bias of the trapezoid rule on saved current spikes under the
+       damped integration. Charge and energy now come from integrators inside the simulation,
+       and the regulation bench prints the loss budget at every corner.
+     - regulation figures ``loss_ratio_uw``, ``loss_stage_uw``, ``loss_driver_uw``,
+       ``loss_logic_uw``, ``stage_charge_pc``, ``driver_charge_pc``; the model row is not built
+       yet (listed in ``signoff/pending``)
+   * - L6
+     - After a stopped clock the first full-drive pulses took cb to -0.383 V at ff_cold, 3.6 V.
+     - serious
+     - A second comparator on a fixed string node (about 1.27 V of output), evaluated at the
+       falling clock edge just before phase 2, holds the main S3 off while the output is below
+       it. This replaces the soft-start flop and its 64-clock timeout. The soft segment is
+       60 um so that it still carries 1 mA above the coarse threshold at ss_hot and 3.0 V.
+     - own row ``cb_recovery`` (bench ``recovery``: clock stop, overload, en low) and
+       ``cb_floor`` at every corner and both inputs
+   * - M1
+     - The array's met3 bottom plate with the S2 and S4 drains puts about 2 pF on cb.
+     - minor
+     - Nothing runs under the array.
+     - the extracted capacitance of cb (1.17 pF of wiring in the power stage's extraction)
+   * - M2
+     - The coth form holds only for equal phases and equal loop resistances.
+     - minor
+     - The model's own test sets them equal.
+     - open: the model is not built yet
+   * - M3
+     - Capacitance-only extraction hides strap resistance in the phase loops.
+     - minor
+     - Straps are wide and short. Their resistance is estimated by hand in the design notes.
+     - row ``output_current`` of ``signoff/power_stage.toml`` on its extraction

@@ -135,4 +135,4 @@ def test_mismatch_plan_reads_valleys_only():
     result = regulation.figures(synthetic(plan=regulation.SHORT, train=train), regulation.SHORT, 3.3)
     assert result["valley_min_v"] == pytest.approx(1.345, abs=1e-4)
     assert result["valley_max_v"] == pytest.approx(1.36, abs=1e-4)
-    assert "startup_us" not in result and "undershoot_mv" not in result
+    assert "startup_us" not in result and "undershoot_mv" not in result and "soft_release_us" not in result
