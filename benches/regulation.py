@@ -128,16 +128,19 @@ print found done_level initial_ratio
 
 
 def split_top(folder):
-    """A copy of the top level whose core takes its driver supply on a pin of its own, so that the
-    drivers' charge from vin is measured apart from the power stage's. Electrically the same: the
-    bench joins both pins to vin through 0 V sources."""
+    """A copy of the top level whose core takes its driver supply and gives its output on pins of
+    their own, and whose divider takes vout on a pin of its own, so that the drivers' charge, the
+    stage's delivered charge and the divider's share are each measured. Electrically the same:
+    the bench joins the pins through 0 V sources."""
     text = (ROOT / "circuits/autreg.spice").read_text()
     header = re.compile(r"^(\.subckt autreg .*)$", re.M)
-    core = re.compile(r"^(xcore) vin vin (.*core)$", re.M)
-    if len(header.findall(text)) != 1 or len(core.findall(text)) != 1:
-        raise SystemExit("regulation: the top level has no single autreg header and core instance to split")
-    text = header.sub(r"\1 vdrive", text)
-    text = core.sub(r"\1 vin vdrive \2", text)
+    core = re.compile(r"^(xcore) vin vin vout (.*core)$", re.M)
+    divider = re.compile(r"^(xdivider \S+ \S+ \S+) vout (.*divider)$", re.M)
+    if len(header.findall(text)) != 1 or len(core.findall(text)) != 1 or len(divider.findall(text)) != 1:
+        raise SystemExit("regulation: the top level has no single autreg header, core and divider to split")
+    text = header.sub(r"\1 vdrive vout_stage vout_divider", text)
+    text = core.sub(r"\1 vin vdrive vout_stage \2", text)
+    text = divider.sub(r"\1 vout_divider \2", text)
     path = Path(folder) / "autreg_split.spice"
     path.write_text(text)
     return path
@@ -163,32 +166,38 @@ lpackage vin_package vin 2n
 vsense vout load 0
 iload load 0 pwl({pwl(plan["load"])})
 
-* power stage and drivers on their own sense sources
+* power stage, drivers, delivered current and divider on their own sense sources
 vstage vin vin_stage 0
 vdrive vin vin_drive 0
-xdut vin_stage vout 0 vddl clk en vref trim_ref sel_ref t4 t3 t2 t1 t0 decision vin_drive autreg
+vdeliver vout_stage vout 0
+vdivider vout vout_divider 0
+xdut vin_stage vout 0 vddl clk en vref trim_ref sel_ref t4 t3 t2 t1 t0 decision vin_drive vout_stage vout_divider autreg
 .ic v(vout)={initial} v(xdut.xcore.ct)={initial} {BOTTOM_PLATE}=0
 
 * Charge and energy integrated by the simulator's own method: the trapezoid rule on the saved
-* current spikes reads up to four points of efficiency low under the damped integration.
+* current spikes reads up to four points of efficiency low under the damped integration. The
+* useful output is what the stage delivers less the divider's share, which counts the charge
+* left on the output capacitor between the window's ends.
 bq_stage 0 q_stage i=i(vstage)
 cq_stage q_stage 0 1
 bq_drive 0 q_drive i=i(vdrive)
 cq_drive q_drive 0 1
-bq_load 0 q_load i=i(vsense)
-cq_load q_load 0 1
+bq_deliver 0 q_deliver i=i(vdeliver)
+cq_deliver q_deliver 0 1
 be_stage 0 e_stage i=v(vin)*i(vstage)
 ce_stage e_stage 0 1
 be_drive 0 e_drive i=v(vin)*i(vdrive)
 ce_drive e_drive 0 1
 be_logic 0 e_logic i=v(vddl)*i(llogic)
 ce_logic e_logic 0 1
-be_load 0 e_load i=v(vout)*i(vsense)
-ce_load e_load 0 1
-.ic v(q_stage)=0 v(q_drive)=0 v(q_load)=0 v(e_stage)=0 v(e_drive)=0 v(e_logic)=0 v(e_load)=0
+be_deliver 0 e_deliver i=v(vout)*i(vdeliver)
+ce_deliver e_deliver 0 1
+be_divider 0 e_divider i=v(vout)*i(vdivider)
+ce_divider e_divider 0 1
+.ic v(q_stage)=0 v(q_drive)=0 v(q_deliver)=0 v(e_stage)=0 v(e_drive)=0 v(e_logic)=0 v(e_deliver)=0 v(e_divider)=0
 
 .save v(vout) v(vin) i(lpackage) v(vddl) {GATE} {BOTTOM_PLATE} v(en) {SOFT} v(xdut.tap)
-.save v(q_stage) v(q_drive) v(q_load) v(e_stage) v(e_drive) v(e_logic) v(e_load)
+.save v(q_stage) v(q_drive) v(q_deliver) v(e_stage) v(e_drive) v(e_logic) v(e_deliver) v(e_divider)
 .control
 set filetype=binary
 option temp={temp}
@@ -237,22 +246,24 @@ def figures(vectors, plan, vdd):
     span = heavy[-1] - heavy[0]
     count = len(heavy) - 1
     grown = {name: measure.growth(time, measure.vector(vectors, f"v({name})"), heavy[0], heavy[-1])
-             for name in ("q_stage", "q_drive", "q_load", "e_stage", "e_drive", "e_logic", "e_load")}
-    result["efficiency_pct"] = measure.efficiency(grown["e_load"], [grown["e_stage"], grown["e_drive"], grown["e_logic"]])
+             for name in ("q_stage", "q_drive", "q_deliver", "e_stage", "e_drive", "e_logic", "e_deliver", "e_divider")}
+    useful = grown["e_deliver"] - grown["e_divider"]
+    result["efficiency_pct"] = measure.efficiency(useful, [grown["e_stage"], grown["e_drive"], grown["e_logic"]])
     result["pulse_rate_1ma_mhz"] = 1e-6 * count / span
     lows, ripples = [heavy_valleys], [measure.pulse_ripple(time, vout, heavy, lead, lag)]
 
     # loss budget at 1 mA
     if plan["step_at"]:
         vin_mean = measure.energy(time, measure.vector(vectors, "v(vin)"), heavy[0], heavy[-1]) / span
-        half_load = 0.5 * grown["q_load"]
+        half = 0.5 * grown["q_deliver"]
         result["stage_charge_pc"] = 1e12 * grown["q_stage"] / count
-        result["transfer_charge_pc"] = 1e12 * half_load / count
+        result["transfer_charge_pc"] = 1e12 * half / count
         result["driver_charge_pc"] = 1e12 * grown["q_drive"] / count
         result["driver_capacitance_pf"] = result["driver_charge_pc"] / vin_mean
-        result["loss_ratio_uw"] = 1e6 * (vin_mean * half_load - grown["e_load"]) / span
-        result["loss_stage_uw"] = 1e6 * (grown["e_stage"] - vin_mean * half_load) / span
+        result["loss_ratio_uw"] = 1e6 * (vin_mean * half - grown["e_deliver"]) / span
+        result["loss_stage_uw"] = 1e6 * (grown["e_stage"] - vin_mean * half) / span
         result["loss_driver_uw"] = 1e6 * grown["e_drive"] / span
+        result["loss_divider_uw"] = 1e6 * grown["e_divider"] / span
         result["loss_logic_uw"] = 1e6 * grown["e_logic"] / span
 
     # slow ramp from 1 to 0.8 mA, where the pulse pattern changes lock

@@ -37,18 +37,22 @@ def synthetic(efficiency=0.7, vdd=3.3, ramp=(1.34,), plan=regulation.FULL, train
     load = np.interp(time, *zip(*plan["load"])) * 1e-3
     vin = np.full_like(time, vdd)
 
-    # integrators: the logic takes clock_pj every clock and pulse_pj at every pulse start, and
-    # the rest of the input splits 80:20 between power stage and drivers
+    # integrators: the logic takes clock_pj every clock and pulse_pj at every pulse start, the
+    # divider 10 uA, the output capacitor of 2.5 nF holds the rest of what the stage delivers, and
+    # the input splits 80:20 between power stage and drivers
     def cumulative(rate):
         return np.concatenate(([0.0], np.cumsum(0.5 * (rate[1:] + rate[:-1]) * np.diff(time))))
     starts = np.array([start for start, _ in train[:-1]])
     logic = clock_pj * 1e-12 * time / regulation.CLOCK_PERIOD + pulse_pj * 1e-12 * np.searchsorted(starts, time, "right")
-    load_energy = cumulative(vout * load)
-    drawn = load_energy / efficiency - logic
+    stored = 0.5 * 2.5e-9 * (vout ** 2 - vout[0] ** 2)
+    useful = cumulative(vout * load) + stored
+    divider = cumulative(vout * 10e-6)
+    drawn = useful / efficiency - logic
     return {
         "time": time, "v(vout)": vout, regulation.GATE: gate, "v(en)": np.where(time > ENABLE, 1.8, 0.0),
         "v(vddl)": np.full_like(time, 1.8), "v(vin)": vin, "i(lpackage)": vout * load / (efficiency * vin),
-        "v(q_load)": cumulative(load), "v(e_load)": load_energy, "v(e_logic)": logic,
+        "v(q_deliver)": cumulative(load + 10e-6) + 2.5e-9 * (vout - vout[0]),
+        "v(e_deliver)": useful + divider, "v(e_divider)": divider, "v(e_logic)": logic,
         "v(e_stage)": 0.8 * drawn, "v(e_drive)": 0.2 * drawn,
         "v(q_stage)": 0.8 * drawn / vdd, "v(q_drive)": 0.2 * drawn / vdd,
         regulation.BOTTOM_PLATE: np.where(time > 1e-6, -0.12, -0.25),
@@ -74,13 +78,21 @@ def test_loss_budget_adds_up():
     vectors = synthetic()
     result = regulation.figures(vectors, regulation.FULL, 3.3)
     start, stop = 2.3e-6, 2.3e-6 + 200e-9 * 2
-    span = stop - start
-    out = 1e6 * float(np.interp(stop, vectors["time"], vectors["v(e_load)"]) - np.interp(start, vectors["time"], vectors["v(e_load)"])) / span
-    losses = result["loss_ratio_uw"] + result["loss_stage_uw"] + result["loss_driver_uw"] + result["loss_logic_uw"]
-    assert out / (out + losses) == pytest.approx(0.7, abs=2e-3)
-    assert result["loss_driver_uw"] == pytest.approx(0.25 * (out + result["loss_ratio_uw"] + result["loss_stage_uw"]), rel=1e-3)
+    delivered = np.interp([start, stop], vectors["time"], vectors["v(e_deliver)"])
+    divider = np.interp([start, stop], vectors["time"], vectors["v(e_divider)"])
+    out = 1e6 * ((delivered[1] - delivered[0]) - (divider[1] - divider[0])) / (stop - start)
+    losses = sum(result[name] for name in ("loss_ratio_uw", "loss_stage_uw", "loss_driver_uw", "loss_logic_uw", "loss_divider_uw"))
+    assert out / (out + losses) == pytest.approx(0.7, rel=1e-6)
+    assert result["loss_divider_uw"] == pytest.approx(10e-6 * 1.385 * 1e6, rel=0.01)
     assert result["driver_capacitance_pf"] == pytest.approx(result["driver_charge_pc"] / 3.3, rel=1e-6)
-    assert result["transfer_charge_pc"] == pytest.approx(0.5 * 1e12 * 1e-3 * 200e-9, rel=1e-3)
+    assert result["transfer_charge_pc"] == pytest.approx(0.5 * 1e12 * (1e-3 + 10e-6) * 200e-9, rel=0.02)
+
+
+def test_stored_charge_counts_in_efficiency():
+    # valleys that rise through the window: the output capacitor's gain is useful output
+    train = pulse_train()
+    train = [(start, low + (0.002 * index if 2.3e-6 <= start < 4.7e-6 else 0)) for index, (start, low) in enumerate(train)]
+    assert regulation.figures(synthetic(train=train), regulation.FULL, 3.3)["efficiency_pct"] == pytest.approx(70.0, abs=0.01)
 
 
 @pytest.mark.parametrize("clock_pj, pulse_pj", [(1.0, 3.0), (3.0, 1.0)])
@@ -104,7 +116,7 @@ def test_efficiency_scales():
 
 def test_missing_vector_fails():
     vectors = synthetic()
-    del vectors["v(e_logic)"]
+    del vectors["v(e_divider)"]
     with pytest.raises(measure.MeasureError):
         regulation.figures(vectors, regulation.FULL, 3.3)
 
