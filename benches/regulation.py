@@ -17,8 +17,9 @@ CLOCK_PERIOD = 50e-9
 TRIM_TIME = 0.75e-6
 ENABLE_AT = 0.2e-6
 VALLEY_FLOOR = 1.32
-# another mismatch sample moves the first tap ratio by about 1e-3 (seeds 3 and 4 at tt), the step
-# from the search's 27 C to the corner's temperature by about 4e-5 (seed 5 at 85 C)
+# another mismatch sample moves the string's first tap ratio by about 1e-3 (seeds 3 and 4 at tt),
+# the step from the search's 27 C to the corner's temperature by about 4e-5 (seed 5 at 85 C); the
+# ratio is taken below the select switches, whose drop moves with temperature and vin
 SAME_SAMPLE = 2e-4
 # inner nets read by the bench
 GATE = "v(xdut.xcore.g2)"
@@ -112,11 +113,11 @@ cwire_coarse_tap coarse_tap 0 5f
 cpulse_load pulse 0 10f
 ccoarse_load coarse 0 10f
 
-.save v(tap) v(vout) v(t4) v(t3) v(t2) v(t1) v(t0) v(trim_done)
+.save v(tap) v(xdivider.top) v(vout) v(t4) v(t3) v(t2) v(t1) v(t0) v(trim_done)
 .control
 option temp=27
 tran 0.2n {TRIM_TIME:.4g} 0 1n
-let initial_ratio = v(tap)[0] / v(vout)[0]
+let initial_ratio = v(tap)[0] / v(xdivider.top)[0]
 let last = length(v(t4)) - 1
 let found = (v(t4)[last] gt {half}) * 16 + (v(t3)[last] gt {half}) * 8 + (v(t2)[last] gt {half}) * 4
 let found = found + (v(t1)[last] gt {half}) * 2 + (v(t0)[last] gt {half})
@@ -148,7 +149,7 @@ def split_top(folder):
 
 def run_deck(plan, vdd, temp, vddl, code, header, netlist, logic, top):
     initial = plan["initial"] or 0
-    ratio = "let initial_ratio = v(xdut.tap)[0] / v(vout)[0]\nprint initial_ratio\n" if initial else ""
+    ratio = "let initial_ratio = v(xdut.tap)[0] / v(xdut.xdivider.top)[0]\nprint initial_ratio\n" if initial else ""
     return f"""* regulation bench, load sequence
 .include "{header}"
 .include "{netlist}"
@@ -196,7 +197,7 @@ be_divider 0 e_divider i=v(vout)*i(vdivider)
 ce_divider e_divider 0 1
 .ic v(q_stage)=0 v(q_drive)=0 v(q_deliver)=0 v(e_stage)=0 v(e_drive)=0 v(e_logic)=0 v(e_deliver)=0 v(e_divider)=0
 
-.save v(vout) v(vin) i(lpackage) v(vddl) {GATE} {BOTTOM_PLATE} v(en) {SOFT} v(xdut.tap)
+.save v(vout) v(vin) i(lpackage) v(vddl) {GATE} {BOTTOM_PLATE} v(en) {SOFT} v(xdut.tap) v(xdut.xdivider.top)
 .save v(q_stage) v(q_drive) v(q_deliver) v(e_stage) v(e_drive) v(e_logic) v(e_deliver) v(e_divider)
 .control
 set filetype=binary
