@@ -64,8 +64,8 @@ doc/core_layout.png: build/layout/core.gds scripts/plot_layout.py
 
 # the specification's crossings, once outside CI; both runs go to the end, failures too
 crossings: all layout
-	-$(SIGNOFF) run signoff/crossings/autreg.toml -j $(JOBS)
-	-$(SIGNOFF) run signoff/crossings/core.toml -j $(JOBS)
+	-$(SIGNOFF) run signoff/crossings/converter.toml -j $(JOBS)
+	-$(SIGNOFF) run signoff/crossings/drawn_core.toml -j $(JOBS)
 
 test: unit-test rtl-test layout
 	bash scripts/run_signoff.sh $(SIGNOFF) $(JOBS)

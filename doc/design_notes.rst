@@ -68,8 +68,11 @@ The supply-order bench first held trim_ref at 1.35 V throughout and found vout a
 supply orders with en low. With vddl at 0 V both divider select switches (thin-oxide PMOS, gates
 from vddl inverters) conduct, so trim_ref charges vout through the two switches. The gate driver's
 hold-off kept every power switch off, so vin never reached vout (the bench's own figure). trim_ref
-must therefore stay low while vddl is off, which the bench now does. A select switch that opens
-without vddl would remove the condition and stays open.
+was then held low in that bench while vddl was off. The select switches are now thick-oxide nmos
+devices with their gates on vin through level shifters, and a vddl detector pulls both gates low
+while vddl is missing. With trim_ref held at 1.35 V in both supply orders (cases c and d of the
+supply-order bench) vout stays at 0.092 mV at tt (`signoff sim` of the supply_order bench on the
+schematic).
 
 Soft-start timeout never fired
 ------------------------------
@@ -205,11 +208,11 @@ and with xmu 0.2 (131 s). With xmu 0.4 and the KLU solver it also got past (88 s
 because the rounding differs, which is no cure. The project now uses xmu 0.3, which shrinks a
 stiff mode by more than half a step, and KLU for speed. All eight samples at -40 C and 3.0 V then
 finished, in 100 to 151 s each, with lowest valleys within 0.6 mV of the xmu 0.4 runs of the other seven
-(`signoff sim` of the regulation bench with 8 samples at those conditions). The price is in the
-efficiency figure, since the damping is first order: at tt and 3.0 V it read 65.5% against 66.8%
-at xmu 0.4, with valleys within 0.3 mV and start-up unchanged. The undamped figure is not known,
-because that run does not finish, so the efficiency figures carry this damping and say so.
-Gear was not taken because it ran about twice as long.
+(`signoff sim` of the regulation bench with 8 samples at those conditions). The efficiency figure
+then read lower: at tt and 3.0 V 65.5% against 66.8% at xmu 0.4, with valleys within 0.3 mV and
+start-up unchanged. That difference was later traced to the way the bench integrated the input
+current, not to the circuit ("Efficiency read up to four points low"). Gear was not taken because
+it ran about twice as long.
 
 No-load power read seven times too high
 ---------------------------------------
@@ -229,3 +232,152 @@ Fix: the truncation-error factor is 1 in every bench (project options), and the 
 raises en one clock after the start. The no-load bench then read 29.9 uW with a 13.6 us skip
 period (`signoff sim` of the no_load bench at tt). The function bench at tt ran 2.3 times longer
 (325 s with two other runs beside it) and read 1.3489 V, against 1.3469 V at the factor of 7.
+
+Efficiency read up to four points low
+-------------------------------------
+
+The regulation bench took the input energy as the trapezoid-rule integral of the saved pin
+voltage and current. Under the damped integration of the project's options (xmu 0.3) ngspice
+does not move charge by the trapezoid rule, and around a 30 mA phase-1 spike, with short steps on
+the rising edge and longer ones on the decay, the two disagree by several percent. The same run
+of a short deck at ff_cold and 3.6 V (2.5 us from near regulation, 1 mA, schematic with the
+narrower switches) gave these efficiencies:
+
+======================================  =====================  ==========================
+simulator options                       trapezoid on samples   integrator in the deck
+======================================  =====================  ==========================
+reltol 3e-3, xmu 0.3 (project)          63.60%                 67.58%
+reltol 1e-3, xmu 0.3                    64.56%                 67.58%
+reltol 3e-3, xmu 0.5 (undamped)         67.58%                 67.58%
+reltol 3e-3, gear                       68.87%                 67.58%
+reltol 3e-4, xmu 0.45                   did not finish in 60 minutes
+======================================  =====================  ==========================
+
+The charge that the integrator counts agrees with the output: twice the stage's charge per pulse
+less the plates' share equals the charge delivered to vout, while the trapezoid figure left 9% of
+the input charge unaccounted for. The first circuit, run the same way, gave 68.0% at ff_cold and
+3.6 V and 68.4% at ss_hot and 3.0 V, against 64.4% and 66.5% by the trapezoid rule. This is the
+5 points at ff_cold and 3.6 V that the plan's loss terms did not explain, and the 0.7 to 1.8
+points that the damping was thought to cost. Charge and energy are now integrated inside the
+simulation (a behavioural current into a 1 F capacitor, in the benches only) in the regulation,
+no-load, gate-driver and power-stage benches. The no-load bench, which used ``meas integ``, read
+29.9 uW before and 32.2 uW after, with the coarse comparator added in between.
+
+Efficiency depended on where the window ended
+---------------------------------------------
+
+At 3.6 V the stage pulses about four times a microsecond, so the 0.8 us window of steady 1 mA
+holds two or three pulses, and successive valleys differ by a few millivolts as the pulses lock to
+the clock. The energy left on the 2.5 nF output capacitor between the window's ends was not
+counted, and 5 mV of difference is 2.5% of the window's output. The bench now senses the current
+that the core delivers into vout and the current that the divider takes from it, and counts the
+delivered energy less the divider's as the useful output. At tt and 3.3 V the same run read 69.2%
+by the load's energy alone and 71.4% with the stored energy counted (`signoff sim` of the
+regulation bench at tt on the extracted core).
+
+Switched charge and the loop budget
+-----------------------------------
+
+The first switches (S1 400, S2 380, S3 380, S4 300 um) gave 45 ohm in the phase-1 loop and 32 ohm
+in the phase-2 loop at ss_hot and 3.0 V, against 60 ohm allowed, and 3.9 pF of switched charge
+per pulse from vin (14.1 pC at ff_cold and 3.6 V, short deck above). Measured at 100 um, S1 has
+91 ohm and S2 and S3 86 ohm at ss_hot and 3.0 V, S4 29 ohm. The widths that give the least gate
+for a 55 ohm phase-1 loop are in the ratio of the square roots of those figures: S1 330 and S2
+320 um. Phase 2 lasts longer than phase 1 and was oversized; S3 and S4 were first cut to 250 and
+200 um and then set to 220 (with the 60 um soft segment) and 240 um for the cb floor (next
+entries). The drivers' last stages were scaled with their switches. The driver's charge fell from
+3.9 pF to 3.1 pF times vin on the schematic and reads 3.0 to 3.4 pF on the extracted core, still
+over the 2.0 pF budget. The power stage's own bench delivers 1.96 to 2.31 mA at 1.32 V from 3.0 V
+on its extraction, against 1.5 mA required.
+
+cb after a stopped clock
+------------------------
+
+After the clock stopped for 1.5 us at 0.5 mA, the first full-drive pulses of the first circuit
+took cb to -0.383 V at ff_cold and 3.6 V, because soft start acted only after enable. The soft
+start flop and its 64-clock timeout were replaced by a coarse comparator: the same StrongARM on a
+fixed string node, about 1.27 V of output, whose decision holds the main S3 off whenever the
+output is below it. The soft segment must then carry 1 mA above that threshold at the weakest
+corner, so it was widened. With the segment alone in phase 2 and a pulse every cycle, the output
+at ss_hot, 3.0 V and 1 mA stalled at 1.11 V with 20 um, 1.29 V with 40 um and 1.34 V with 60 um,
+while the lowest cb from vout = 0 at ff_cold and 3.6 V moved only from -0.150 to -0.154 V
+(20 and 40 um), because the segment saturates. It is 60 um.
+
+The recovery bench (clock held low, a 12 mA overload, en low, each at least 250 mV down from
+regulation at 1 mA) then gave -0.329 V at ff_cold and 3.6 V on the schematic, and the lowest cb
+fell in ordinary regulation pulses, whatever the threshold node (36 or 37 units below the top of
+the string gave the same figure). S4 was widened from 200 to 240 um and S3 narrowed from 190 to
+160 um, which cut the S4 share of the phase-2 loop: -0.291 V on the schematic and -0.256 V on the
+extracted core (`signoff sim` of the recovery bench at ff_cold and 3.6 V).
+
+The coarse comparator disturbed the trim
+----------------------------------------
+
+Both comparators kick the string when they evaluate and when they precharge. With the coarse
+comparator evaluating at the rising clock edge, as the main one does, the trim bench's thresholds
+at codes 0 and 31 rose by 18 mV (comparator offset 13.9 mV at the input). Moving its evaluation
+to the falling edge, just before phase 2, left its precharge kick on the rising edge, and the
+thresholds fell by 26 mV (offset -16.5 mV). Its precharge is now held off by a delay cell until
+about 2 ns after the rising edge, when the main comparator's latch has decided: the offset read
+-0.85 mV, against -1.9 mV with the coarse comparator's clock stopped (trim bench at tt, schematic).
+Sampling at the falling edge also reads the output after phase 1, which is what sets the flying
+capacitor's excess in the phase 2 that follows.
+
+Finger-level extraction tripled the run time
+--------------------------------------------
+
+Magic's extraction of the core holds every finger as a device (384 transistors against 155 once
+parallel fingers are merged) and about 1,000 wiring capacitors. The function bench at tt took 41 s
+on the schematic, 108 s on the finger-level extraction and 49 s on the merged one, with valleys of
+1.348622 and 1.348615 V on the two extractions. The whole circuit is therefore signed off on
+``build/extracted/core_merged.spice``, written by ``scripts/merge_fingers.py`` from the netlist of
+``signoff extract``, with every capacitor kept; signoff matches it against the schematic.
+
+Delays on the drawn core
+------------------------
+
+On their extractions the delay cells of the phase generator were slower than on the kit's cell
+netlists, which carry no junction areas and no wiring. With four delay cells in each non-overlap
+line, the longest dead time at the switch gates was 3.25 ns at ss_hot (row at most 3 ns) and the
+decision-to-phase-1 delay of the phase generator 2.71 ns (row at most 2 ns). Attempts:
+
+=====================================  ==========================  ============================
+non-overlap line                       decision to phase 1, ss_hot  dead times, all corners
+=====================================  ==========================  ============================
+2 x dlygate4sd3 + 2 x dlygate4sd1      2.71 ns                      1.80 to 3.25 ns
+2 x dlygate4sd3 + 1 x dlygate4sd1      2.35 ns                      1.65 to 2.90 ns
+2 x dlygate4sd3                        2.00 ns                      1.47 to 2.55 ns
+=====================================  ==========================  ============================
+
+The third meets both rows, the delay row by 3 ps at ss_hot (`signoff run` of
+``signoff/phase_gen.toml`` and ``signoff/core.toml``, extracted).
+
+Ground strap against the power stage
+------------------------------------
+
+The first core drew the driver's ground up to the power stage's ground plate on met3, 0.2 um
+under the stage's own met3 at its bottom edge, which failed the met3 spacing rules in both KLayout
+and Magic. The strap runs on met4 at 1 um below the stage.
+
+Select-switch drop in the same-sample check
+-------------------------------------------
+
+The regulation bench checks that its trim search and its run hold the same mismatch sample by the
+tap's ratio at the first operating point. With the thick-oxide select switches the ratio of tap to
+vout also moves with the switch's drop, which changes with temperature and vin: 3e-4 to 5e-4
+between 27 C and 3.3 V and the corners, over the 2e-4 allowed, so 16 of 32 samples failed. The
+check now takes the ratio of the tap to the string's top, below the switches. The first
+whole run with the coarse comparator also failed all 32 samples for another reason: the bench
+looked for the end of soft start in runs that start near regulation, where there is none.
+
+Extraction notes
+----------------
+
+The power stage's extraction reads 6.9 pF more between ct and cb than the 81 units' model
+value (about 4.6%), from Magic's met4-to-met3 overlap inside each unit; the same appears on a bare
+generated array. The extraction is capacitance only. By hand, the metal of the switch straps is
+0.21 ohm for S1, 0.30 ohm for S3, 0.65 ohm for S3s, 0.19 ohm for S2 and 0.24 ohm for S4 (drain and
+source sides together), which moves cb by about 9 mV at a 37 mA peak on the S4 side. The diffusion
+contacts add about 1.2 ohm a side on S1 and 0.6 ohm on S4 by Magic's contact values; a
+resistance extraction run apart, not committed, gave about 1.0 ohm from S4's drains to cb. Whether
+the device models already hold the contact resistance is not settled, so these are not simulated.
