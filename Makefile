@@ -46,7 +46,7 @@ check-generated:
 	$(PYTHON_BASE) scripts/gen_divider.py build/divider.spice
 	cmp build/divider.spice circuits/divider.spice
 
-demo: all
+demo: all layout
 	$(SIGNOFF) sim signoff/autreg.toml regulation --corner tt --samples 0 --out build/demo
 	$(PYTHON) scripts/plot_regulation.py build/demo
 

@@ -197,7 +197,7 @@ be_divider 0 e_divider i=v(vout)*i(vdivider)
 ce_divider e_divider 0 1
 .ic v(q_stage)=0 v(q_drive)=0 v(q_deliver)=0 v(e_stage)=0 v(e_drive)=0 v(e_logic)=0 v(e_deliver)=0 v(e_divider)=0
 
-.save v(vout) v(vin) i(lpackage) v(vddl) {GATE} {BOTTOM_PLATE} v(en) {SOFT} v(xdut.tap) v(xdut.xdivider.top)
+.save v(vout) v(vin) i(lpackage) i(vsense) v(vddl) {GATE} {BOTTOM_PLATE} v(en) {SOFT} v(xdut.tap) v(xdut.xdivider.top)
 .save v(q_stage) v(q_drive) v(q_deliver) v(e_stage) v(e_drive) v(e_logic) v(e_deliver) v(e_divider)
 .control
 set filetype=binary

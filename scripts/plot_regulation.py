@@ -10,6 +10,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
+from regulation import BOTTOM_PLATE, GATE  # noqa: E402
 
 
 def main():
@@ -29,12 +30,12 @@ def main():
     upper.set_ylim(1.1, 1.6)
     middle.plot(time, 1e3 * measure.vector(vectors, "i(vsense)"), linewidth=0.8)
     middle.set_ylabel("load (mA)")
-    lower.plot(time, measure.vector(vectors, "v(xdut.g2)"), linewidth=0.4, label="g2 (phase 1)")
-    lower.plot(time, measure.vector(vectors, "v(xdut.xpower.cb)"), linewidth=0.4, label="cb")
+    lower.plot(time, measure.vector(vectors, GATE), linewidth=0.4, label="g2 (phase 1)")
+    lower.plot(time, measure.vector(vectors, BOTTOM_PLATE), linewidth=0.4, label="cb")
     lower.set_ylabel("V")
     lower.set_xlabel("time after trim (us)")
     lower.legend(loc="upper right", fontsize=8)
-    upper.set_title(f"regulation bench, schematic, {runs[0].parent.name}")
+    upper.set_title(f"regulation bench, extracted core, {runs[0].parent.name}")
     figure.tight_layout()
     figure.savefig(target, dpi=110)
     print(f"plot: {target}")

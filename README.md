@@ -14,28 +14,38 @@ rests in phase 2 and nothing on the input rail switches, so the switching loss f
          | ct         |                           |              |
         ===  C_fly    |  clk --> comparator --> phase --> level --> drivers --> S1..S4 gates
          | cb         |          (StrongARM)    generator  shifters   (vin)
-        S2 n to vout  |             ^  ^        (gated,
-        S3 n ct-vout  |         tap |  | vref    non-overlap,
-        S4 n to vss   |             |            soft start)
-         |            |         divider (5-bit res_high_po string)
+        S2 n to vout  |             ^  ^        (gated,          ^
+        S3 n ct-vout  |         tap |  | vref    non-overlap)    | soft: main S3 held off
+        S4 n to vss   |             |                            |
+         |            |         divider --coarse tap--> coarse comparator (falling edge)
         vss           |             ^
                       |       sel_ref: vout or trim_ref
  vout --+-- C_out 2.5 nF          trim[4:0] <-- trim logic (SystemVerilog SAR)
         +-- load                                 ^ decision
 ```
 
+A second comparator watches a fixed node of the divider string, about 1.27 V of output. While the
+output is below it (from enable, and after a stopped clock, an overload or a moment of en low) the
+main part of S3 is held off and only a 60 um segment conducts in phase 2, so that a flying
+capacitor charged far above the output cannot pull cb under -0.3 V through S4. It decides at the
+falling clock edge, after phase 1 and just before phase 2, and its precharge waits about 2 ns
+after the rising edge so that its kick on the string misses the main comparator's decision. The
+clock must stop low: a clock held high keeps phase 1 on past the last coarse decision.
+
 ## Blocks
 
-| block | file | contents |
-|---|---|---|
-| power_stage | circuits/power_stage.spice | S1 to S4 (g5v0d10v5), S3 with a soft-start segment, C_fly of 25 cap_mim_m3_1 units (150 pF) |
-| gate_driver | circuits/gate_driver.spice | five level-shifted channels on vin, hold-off until vddl is valid |
-| phase_gen | circuits/phase_gen.spice | phase-1 gating by the comparator, non-overlap, soft start with a 64-clock timeout |
-| comparator | circuits/comparator.spice | StrongARM on vddl, SR latch, vref decoupling |
-| divider | circuits/divider.spice | input select (vout or trim_ref), res_high_po string, 32-way tap selector |
-| output_cap | circuits/output_cap.spice | 2.5 nF of cap_mim_m3_1 (typed out by scripts/gen_output_cap.py) |
-| autreg | circuits/autreg.spice | top level, connects the blocks only |
-| autreg_trim | rtl/autreg_trim.sv | trim search, run offset of four codes, load port for a stored code |
+| block | file | contents | drawn |
+|---|---|---|---|
+| core | circuits/core.spice, layout/core.tcl | power_stage, gate_driver and phase_gen with every route between them; the drivers' supply on a pin of its own (vdrive) | yes |
+| power_stage | circuits/power_stage.spice, layout/power_stage.tcl | S1 330 um (pfet_g5v0d10v5), S2 320, S3 160 with a 60 um soft segment, S4 240 um (nfet_g5v0d10v5), C_fly of 81 cap_mim_m3_1 units of 30 by 30 um (148 pF) | yes |
+| gate_driver | circuits/gate_driver.spice, layout/gate_driver.tcl | five level-shifted channels on vin, hold-off until vddl is valid, a load twin that gives ph1 and ph2 three nand2 inputs each | yes |
+| phase_gen | circuits/phase_gen.spice, layout/phase_gen.tcl | phase-1 gating by the comparator, non-overlap, soft from the coarse comparator | yes |
+| comparator | circuits/comparator.spice | StrongARM on vddl, SR latch, vref decoupling | no |
+| coarse | circuits/coarse.spice | the comparator on the coarse tap, clocked at the falling edge with a late precharge | no |
+| divider | circuits/divider.spice | input select (thick-oxide nmos on vin, off without vddl), res_high_po string with the coarse tap, 32-way tap selector | no |
+| output_cap | circuits/output_cap.spice | 2.5 nF of cap_mim_m3_1 (typed out by scripts/gen_output_cap.py) | no |
+| autreg | circuits/autreg.spice | top level, connects the blocks only | no |
+| autreg_trim | rtl/autreg_trim.sv | trim search, run offset of four codes, load port for a stored code | logic |
 
 ## Ports
 
@@ -60,6 +70,28 @@ searches the divider code from the MSB down, one bit every two clocks. It keeps 
 whose threshold is at or below trim_ref, then adds four codes (saturating at 31), lowers sel_ref
 and raises en. The stored code is the final value of trim[4:0] as read after the search. Loaded
 back through the load port it is used as it is, with nothing added.
+
+## Layout
+
+The power stage, gate driver and phase generator are drawn by short Magic Tcl scripts in layout/
+from the PDK's device generators and sky130_fd_sc_hd cells, and layout/core.tcl places the three
+and draws every route between them. `make layout` runs the scripts into build/layout/ and
+extracts the core; no GDS is committed.
+
+![the drawn core](doc/core_layout.png)
+
+The flying capacitor is a 9 by 9 array of 30 by 30 um units, bottom plates joined on met3 into cb,
+top plates on met4 into ct, with nothing under it. The switches sit in one row under the array
+(S1, S3, S3s, S2, S4 from the left), each beside the plate strap it joins. The driver's channels
+run in the same order below them and the phase generator sits under the driver's phase pins. The
+gate lines cross a channel of five met3 tracks. ph1 and ph2 leave identical inv_2 buffers on
+mirrored routes and reach three nand2 inputs each, so the two phase paths add the same delay.
+The core is 112,740 um2 (signoff's LVS area). The picture is drawn from build/layout/core.gds by
+scripts/plot_layout.py (`make doc/core_layout.png`).
+
+The whole converter is signed off on the core's extraction (capacitance only) with the fingers
+of each transistor merged back into one device by scripts/merge_fingers.py, which halves the
+simulation time; the comparators, divider and output capacitor stay schematic.
 
 ## Results
 
