@@ -82,6 +82,15 @@ proc via {x y from to} {
     }
 }
 
+# met2 up from (x1, y1) to y, across on met3 to x2, met2 on to y2
+proc jog {x1 y1 x2 y2 y vertical across} {
+    if {$y1 != $y} { vwire m2 $x1 $y1 $y $vertical }
+    via $x1 $y m2 m3
+    hwire m3 $y $x1 $x2 $across
+    via $x2 $y m2 m3
+    vwire m2 $x2 $y $y2 $vertical
+}
+
 proc port_label {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name center $layer
@@ -96,38 +105,18 @@ getcell phase_gen child 0 0 parent ${phase_x}um ${phase_y}um
 
 # gate lines
 foreach {name from to track} $gate_lines {
-    set x1 [expr {$from + $driver_x}]
-    vwire m2 $x1 [expr {$driver_top - 0.2}] $track $gate_w
-    via $x1 $track m2 m3
-    hwire m3 $track $x1 $to $track_w
-    via $to $track m2 m3
-    vwire m2 $to $track [expr {$stage_y + 1.0}] $gate_w
+    jog [expr {$from + $driver_x}] [expr {$driver_top - 0.2}] $to [expr {$stage_y + 1.0}] $track $gate_w $track_w
 }
 
 # phase lines
 set top [expr {$phase_y + $phase_top}]
 foreach {name from to} $phase_lines {
-    set x1 [expr {$from + $phase_x}]
-    set x2 [expr {$to + $driver_x}]
-    vwire m2 $x1 [expr {$top - 0.3}] $phase_jog 0.26
-    via $x1 $phase_jog m2 m3
-    hwire m3 $phase_jog $x1 $x2 0.34
-    via $x2 $phase_jog m2 m3
-    vwire m2 $x2 $phase_jog $driver_pin_y 0.26
+    jog [expr {$from + $phase_x}] [expr {$top - 0.3}] [expr {$to + $driver_x}] $driver_pin_y $phase_jog 0.26 0.34
 }
 
 # soft goes round the phase lines
-set x1 [expr {$soft_from + $phase_x}]
-set x2 [expr {$soft_to + $driver_x}]
-vwire m2 $x1 [expr {$top - 0.3}] $soft_low 0.26
-via $x1 $soft_low m2 m3
-hwire m3 $soft_low $x1 $soft_side 0.34
-via $soft_side $soft_low m2 m3
-vwire m2 $soft_side $soft_low $soft_high 0.26
-via $soft_side $soft_high m2 m3
-hwire m3 $soft_high $soft_side $x2 0.34
-via $x2 $soft_high m2 m3
-vwire m2 $x2 $soft_high $driver_pin_y 0.26
+jog [expr {$soft_from + $phase_x}] [expr {$top - 0.3}] $soft_side $soft_high $soft_low 0.26 0.34
+jog $soft_side $soft_high [expr {$soft_to + $driver_x}] $driver_pin_y $soft_high 0.26 0.34
 
 # logic rails: phase generator rails out to the left, up to the driver's rails
 set vss_y [expr {$phase_y}]

@@ -111,6 +111,13 @@ proc land {x y} {
     pad mcon $x $y 0.17 0.17
 }
 
+# li1 pin to li1 pin on met1, landed at both ends
+proc link {points} {
+    land {*}[lrange $points 0 1]
+    land {*}[lrange $points end-1 end]
+    run metal1 0.23 $points
+}
+
 # placement
 addpath $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
 load phase_gen -silent
@@ -138,53 +145,24 @@ proc at {name pin} {
 # delay lines
 foreach {from to} {xdelay2a xdelay2b
                    xdelay1a xdelay1b} {
-    set x1 [at $from X]
-    set x2 [at $to A]
-    land $x1 $mid
-    land $x2 $mid
-    run metal1 0.23 [list $x1 $mid $x2 $mid]
+    link [list [at $from X] $mid [at $to A] $mid]
 }
 
 # late phases into the gates
-set x1 [at xdelay2b X]
-set x2 [at xgate1 B]
-land $x1 $top
-land $x2 $top
-run metal1 0.23 [list $x1 $top $x2 $top]
-
-set x1 [at xdelay1b X]
-set x2 [at xgate2 A]
-land $x1 $top
-land $x2 $high
-run metal1 0.23 [list $x1 $top $x2 $top $x2 $high]
+link [list [at xdelay2b X] $top [at xgate1 B] $top]
+link [list [at xdelay1b X] $top [at xgate2 A] $top [at xgate2 A] $high]
 
 # pulse_b
-set x1 [at xpulse_inv Y]
-set x2 [at xgate1 A]
-land $x1 $mid
-land $x2 $low
-run metal1 0.23 [list $x1 $mid $x1 $low $x2 $low]
+link [list [at xpulse_inv Y] $mid [at xpulse_inv Y] $low [at xgate1 A] $low]
 
 # gates to phase buffers
 foreach {gate first second} {xgate1 xbuf1a xbuf1b xgate2 xbuf2a xbuf2b} {
-    set x1 [at $gate Y]
-    set x2 [at $first A]
-    land $x1 $top
-    land $x2 $mid
-    run metal1 0.23 [list $x1 $top $x2 $top $x2 $mid]
-    set x1 [at $first Y]
-    set x2 [at $second A]
-    land $x1 $mid
-    land $x2 $mid
-    run metal1 0.23 [list $x1 $mid $x2 $mid]
+    link [list [at $gate Y] $top [at $first A] $top [at $first A] $mid]
+    link [list [at $first Y] $mid [at $second A] $mid]
 }
 
 # soft_b
-set x1 [at xsoft_a Y]
-set x2 [at xsoft_b A]
-land $x1 $mid
-land $x2 $mid
-run metal1 0.23 [list $x1 $mid $x2 $mid]
+link [list [at xsoft_a Y] $mid [at xsoft_b A] $mid]
 
 # en_b
 set taps [list [at xgate1 C] $mid [at xgate2 B] $high [at xen_inv Y] $mid]
