@@ -2,7 +2,8 @@ AUTREG design notes
 ===================
 
 Each entry is a design failure met while building the converter, with its cause and the fix taken.
-Figures name the simulation that made them. All are schematic simulations.
+Figures name the simulation that made them, and say where they come from the drawn core's
+extraction; the others are schematic simulations.
 
 Comparator decided "output low" every cycle
 -------------------------------------------
@@ -404,3 +405,47 @@ shortest dead time (ns)         2.02        2.07             1.93        1.47   
 longest dead time (ns)          2.29        2.35             2.24        1.69               3
 phase route skew (ps)           4.9         6.3              5.0         3.6                50
 ==============================  ==========  ===============  ==========  =================  ========
+
+Loss budget at 1 mA
+-------------------
+
+The regulation bench splits the input at 1 mA into the stage's and the drivers' charge per pulse
+from vin, and the output into what the stage delivers and what the divider takes. The transfer
+charge is half the delivered charge per pulse, what an ideal 2:1 stage would draw from vin. The
+ratio loss is that charge at vin less the delivered energy, the price of regulating 1.35 V below
+vin/2. The stage loss is the rest of the stage's input (plate and junction charge). The terms
+add up to the simulated efficiency. Clean-clone run of commit 221c31c, extracted core:
+
+=============  =====  ======  =====  ========  ===========  =====  =====  ======  =======  =====  =========  =========
+corner, vin    eff.   pulses  stage  transfer  driver       ratio  stage  driver  divider  logic  logic per  logic per
+               (%)    (MHz)   (pC)   (pC)      (pC, pF)     (uW)   (uW)   (uW)    (uW)     (uW)   clock (pJ) pulse (pJ)
+=============  =====  ======  =====  ========  ===========  =====  =====  ======  =======  =====  =========  =========
+tt, 3.0 V      70.1   12.00   43.8   42.1      9.36, 3.12   142    63     337     13       26     0.35       1.56
+tt, 3.6 V      68.9   4.00    130.8  128.7     11.99, 3.33  414    31     172     14       13     0.35       1.63
+ss_hot, 3.0 V  70.1   12.00   43.8   42.0      9.34, 3.11   140    64     336     12       29     0.60       1.41
+ss_hot, 3.6 V  69.1   3.64    142.6  140.4     12.01, 3.33  416    28     157     12       17     0.59       1.46
+ss_cold, 3.0   72.2   10.77   48.6   46.8      9.13, 3.04   141    56     295     12       21     0.32       1.39
+ss_cold, 3.6   69.8   3.33    148.0  146.3     11.82, 3.28  397    20     142     13       11     0.32       1.42
+ff_cold, 3.0   68.5   13.33   39.6   37.9      9.41, 3.14   137    68     376     15       30     0.37       1.71
+ff_cold, 3.6   67.9   4.29    119.5  117.5     12.11, 3.36  410    30     186     16       15     0.36       1.78
+=============  =====  ======  =====  ========  ===========  =====  =====  ======  =======  =====  =========  =========
+
+At 3.6 V the ratio loss, about 410 uW, is the largest term at every corner. ff_cold is the least
+efficient corner at 3.6 V because it pulses most often there (4.29 MHz, against 3.33 to 4.00): its
+flying and output capacitors are 11.5% low, so each pulse carries less charge, and each pulse
+costs the drivers about 12 pC at 3.6 V. At 3.0 V the drivers' loss is the largest term and the
+pulse rate again sets the order. The first circuit's reading that ff_cold at 3.6 V was 5 points
+below the plan came from the measurement ("Efficiency read up to four points low"); on the
+schematic with today's sizes every corner and both inputs are at 69.2% or more (schematic run of
+commit 8d38edd, listed in the README).
+
+CI time with the drawn core
+---------------------------
+
+The function bench now starts near regulation (1.6 us instead of 5.5 us), the recovery bench is
+5.3 us from near regulation, the whole circuit runs on the merged extraction, and the phase
+generator lost its 64-clock counter (65 transistors). A clean-clone `.ci/run` of commit 221c31c
+took 26 min 1 s on 8 cores: 1,456 s for signoff/autreg.toml (37 s of it the planted fault), 44 s
+for core, 29 s for power_stage and 8 s each for gate_driver and phase_gen. The longest single
+runs are the corner regulation runs at 3.0 V (8 to 9 minutes each, with eight runs sharing the
+cores) and the no-load run (8 minutes); a mismatch sample takes about 2 minutes.

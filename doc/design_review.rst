@@ -47,12 +47,14 @@ First review
    * - R4
      - The sampled rows and the no-load run could make CI three times its plan.
      - serious (confirmed: the whole run of commit 9430d80 took 45 min 48 s on 8 cores, and
-       clean-clone ``.ci/run`` runs took 30 min 5 s and 41 min 3 s)
+       clean-clone ``.ci/run`` runs took 30 min 5 s and 41 min 3 s; with the drawn core a
+       clean-clone run of commit 221c31c took 26 min 1 s)
      - The sampled rows run at the typical corner only. A mismatch run of the regulation bench
        skips the load step, and the divider current shortens the no-load skip period. The KLU
        solver and a shorter no-load run cut the whole run from 18,300 to 15,700 CPU-seconds, with
-       the truncation-error factor of 1 in every bench adding to it; the 30-minute aim is still
-       missed (still open).
+       the truncation-error factor of 1 in every bench adding to it. Then the function bench
+       from near regulation, the merged extraction of the core and the phase generator without
+       its counter brought CI under the 30-minute aim (L3).
      - wall time of each configuration, printed by ``.ci/run``; the README and the design notes
        ("CI time over its aim") give the whole-run times
    * - R5

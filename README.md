@@ -95,67 +95,85 @@ simulation time; the comparators, divider and output capacitor stay schematic.
 
 ## Results
 
-All figures are schematic simulations (no block is drawn yet) with the kit's models at the
-corners of signoff/autreg.limits.toml. Unless a row says otherwise they come from one whole
-`signoff run signoff/autreg.toml -j 8` of commit 9430d80 on this machine (run folder outside the
-repository). That run ended SIGNOFF OPEN: every row that is not pending was met, and what failed
-stands in signoff/pending. Each cell gives the 3.0 V and then the 3.6 V run. The simulator damps
-its trapezoidal rule (xmu 0.3 in the project's options), which lowers the efficiency figures by
-0.7 to 1.8 points against the xmu 0.4 run of commit 2da81fb, the same in every other respect that
-bears on the regulation bench (design notes, "The mismatch sample that still crept").
+The figures come from transistor-level simulation with the PDK's models at the corners of
+signoff/autreg.limits.toml. "Extracted" means the whole converter with the drawn core as
+extracted by Magic (capacitance only, fingers merged) and the comparators, divider and output
+capacitor as schematics; these are the figures that sign-off judges, from the clean-clone
+`.ci/run` of commit 221c31c (whole sign-off run, SIGNOFF OPEN, every row that is not pending
+met). "Schematic" means the same benches with every block as its schematic, from
+`signoff sim signoff/autreg.toml regulation recovery function no_load --schematic --samples 0` at
+commit 8d38edd. The drawn blocks' schematics carry no wiring capacitance since they were drawn, so
+cb has no load beyond its devices there and dips further than on the extraction. Each cell gives
+the 3.0 V and then the 3.6 V run, extracted first and schematic in parentheses.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| lowest valley, 0.1 to 1 mA (V) | 1.344 / 1.343 | 1.348 / 1.345 | 1.346 / 1.347 | 1.338 / 1.344 | at least 1.32 |
-| highest valley, 0.1 to 1 mA (V) | 1.363 / 1.362 | 1.364 / 1.364 | 1.364 / 1.363 | 1.361 / 1.361 | at most 1.38 |
-| largest ripple (mVpp) | 28 / 93 | 27 / 91 | 28 / 93 | 30 / 94 | at most 150 |
-| efficiency at 1 mA, both supplies (%) | 65.5 / 64.4 | 67.1 / 64.5 | 67.6 / 63.5 | 63.6 / 62.8 | at least 62 |
-| undershoot, 0.1 to 1 mA step (mV) | 16.4 / 10.5 | 15.3 / 17.1 | 18.1 / 17.8 | 16.4 / 17.1 | at most 60 |
-| start-up to a 1.32 V valley (us) | 3.43 / 1.11 | 3.48 / 1.61 | 3.43 / 1.16 | 3.33 / 0.81 | at most 10 |
-| lowest cb from enable (V) | -0.153 / -0.237 | -0.203 / -0.229 | -0.136 / -0.223 | -0.137 / -0.249 | at least -0.3 |
-| soft start released after enable (us) | 3.20 / 1.25 | 3.20 / 1.85 | 3.20 / 1.30 | 3.20 / 0.90 | at most 4 |
-| peak vin current in start-up (mA) | 49.4 / 71.4 | 42.7 / 61.9 | 51.0 / 74.8 | 58.9 / 84.2 | |
+| lowest valley, 0.1 to 1 mA (V) | 1.343 / 1.343 (1.343 / 1.348) | 1.347 / 1.341 (1.348 / 1.342) | 1.344 / 1.343 (1.344 / 1.342) | 1.344 / 1.340 (1.345 / 1.340) | at least 1.32 |
+| highest valley, 0.1 to 1 mA (V) | 1.362 / 1.361 (1.363 / 1.362) | 1.361 / 1.360 (1.362 / 1.361) | 1.360 / 1.359 (1.361 / 1.359) | 1.363 / 1.361 (1.364 / 1.362) | at most 1.38 |
+| largest ripple (mVpp) | 28 / 94 (27 / 90) | 26 / 90 (25 / 88) | 28 / 94 (28 / 91) | 29 / 95 (29 / 92) | at most 150 |
+| efficiency at 1 mA, both supplies (%) | 70.1 / 68.9 (73.8 / 70.0) | 70.1 / 69.1 (73.8 / 70.3) | 72.2 / 69.8 (75.7 / 70.8) | 68.5 / 67.9 (72.4 / 69.2) | at least 62 |
+| undershoot, 0.1 to 1 mA step (mV) | 17.3 / 5.2 (18.5 / 11.0) | 17.1 / 13.8 (15.1 / 16.9) | 15.2 / 10.6 (14.8 / 14.6) | 19.3 / 21.5 (19.2 / 16.0) | at most 60 |
+| start-up to a 1.32 V valley (us) | 0.83 / 0.53 (0.83 / 0.53) | 0.96 / 0.53 (0.96 / 0.53) | 0.78 / 0.58 (0.76 / 0.58) | 0.68 / 0.43 (0.73 / 0.38) | at most 10 |
+| lowest cb from enable (V) | -0.147 / -0.241 (-0.254 / -0.271) | -0.156 / -0.251 (-0.236 / -0.251) | -0.131 / -0.214 (-0.260 / -0.284) | -0.136 / -0.249 (-0.280 / -0.301) | at least -0.3 |
+| lowest cb through the recovery events (V) | -0.156 / -0.261 (-0.255 / -0.271) | -0.136 / -0.256 (-0.236 / -0.260) | -0.151 / -0.242 (-0.262 / -0.285) | -0.163 / -0.256 (-0.280 / -0.300) | at least -0.3 |
+| phase-2 limit released after enable (us) | 0.60 / 0.35 (0.60 / 0.35) | 0.75 / 0.40 (0.75 / 0.40) | 0.60 / 0.35 (0.60 / 0.35) | 0.50 / 0.30 (0.55 / 0.35) | at most 4 |
 
-Other figures, each from a schematic run:
+Other figures, extracted core, from the same clean-clone run unless the row says otherwise:
 
-| figure | value | run |
-|---|---|---|
-| function bench valley, code 16, 0.5 mA | 1.349 V tt, 1.351 V ss_hot, 1.350 V ss_cold, 1.347 V ff_cold | the whole sign-off run above |
-| regulation at tt, 3.3 V (stretch rows) | valleys 1.342 to 1.362 V, ripple 62 mV, efficiency 63.7% | same |
-| efficiency at tt, 3.0 V (stretch row, at least 75%) | 65.5%, missed | same |
-| no-load power, tt, 3.3 V | 29.9 uW, skip period 13.6 us | same |
-| mismatch samples (32, at -40 and 85 C, 3.0 and 3.6 V) | valleys 1.336 to 1.369 V | same |
-| largest trim step | 4.56 mV (ss_hot, the largest of the four corners) | same |
-| trim span margin, 3 sigma of 30 samples | 35.4 mV | same |
-| tap error 75 ns after an 8-code step | 0.038 mV (ss_cold, the largest) | same |
-| vout with en low, supplies in either order | 0.019 mV peak (ff_cold, the largest) | same |
-| planted fault crossed_s2_s4 | caught by function_tt | same |
-| output threshold at codes 0 and 31 | 1.2994 V and 1.4285 V | `signoff sim` of the trim bench at tt, before the divider's pick decoders were removed |
+| figure | value |
+|---|---|
+| function bench valley, code 16, 0.5 mA, from near regulation | 1.349 V tt, 1.352 V ss_hot, 1.350 V ss_cold, 1.339 V ff_cold |
+| regulation at tt, 3.3 V (stretch rows) | valleys 1.340 to 1.360 V, ripple 60 mV (stretch row met), efficiency 71.4% |
+| efficiency at tt, 3.0 V (stretch row, at least 75%) | 70.1%, missed (73.8% on the schematic) |
+| no-load power, tt, 3.3 V | 32.2 uW |
+| mismatch samples (32, at -40 and 85 C, 3.0 and 3.6 V) | valleys 1.337 to 1.371 V |
+| largest trim step (schematic divider) | 4.57 mV (ss_hot) |
+| trim span margin, 3 sigma of 30 samples | 36.7 mV |
+| tap error 75 ns after an 8-code step | 0.0012 mV (ss_cold, the largest) |
+| vout with en low, supplies in either order, trim_ref low or at 1.35 V | 0.152 mV peak (ff_cold, the largest) |
+| die vin swing at 1 mA | 2.79 to 3.13 V at tt and 3.0 V, 3.15 to 3.84 V at ff_cold and 3.6 V |
+| planted faults | swapped_comparator_inputs caught by function_tt; s2_gate_on_s4_channel caught by the core's LVS |
 
-The CI time is not met. Clean clones ran `.ci/run` in 30 min 5 s (commit e0d2a25; sign-off
-1,794 s, of which 417 s were the planted fault's run) and in 41 min 3 s (commit b79f941; sign-off
-2,453 s, fault 614 s), against the 30 minutes aimed at, and both gave the same table as the run
-above. The run above took 45 min 48 s on 8 cores (15,700 CPU-seconds). The specification rows took 35.5 min, of which the corner
-regulation runs take 9 to 17 minutes each and the one at tt and 3.3 V starts last; the planted
-fault's function run then adds 10 minutes on its own. `.ci/run` prints the wall time of each
-configuration. The rows that are not met or not built stand in signoff/pending with their reasons.
+The drawn cells' own rows, on their extractions, from the same run:
+
+| cell | row | worst | limit |
+|---|---|---|---|
+| power_stage | output current at 1.32 V from 3.0 V | 1.96 mA (ff_cold) | at least 1.5 mA |
+| gate_driver | switched charge per pulse over vin, switches as loads | 3.12 pF (ff_cold), pending | at most 2.0 pF |
+| phase_gen | decision to phase-1 output | 2.00 ns (ss_hot) | at most 2 ns |
+| core | dead time at the switch gates, four transitions | 1.47 ns (ff_cold) to 2.55 ns (ss_hot) | 1 to 3 ns |
+| core | delay added by the ph1 and ph2 routes, difference | 6.9 ps (ff_cold) | at most 50 ps |
+
+Each design failure met on the way is in doc/design_notes.rst, with the loss budget at every
+corner and the crossings of the specification's ranges, and the plan reviews' failing cases are
+in doc/design_review.rst. What is not met or not built stands in signoff/pending with its reason.
 
 ![vout, load and switch gates, regulation bench at tt and 3.6 V](doc/regulation_tt_3v6.png)
 
-The plot is of the tt, 3.6 V regulation run of the whole sign-off run above (schematic), drawn by
-scripts/plot_regulation.py.
+The plot is of the tt, 3.6 V regulation run of the clean-clone run above (extracted core), drawn
+by scripts/plot_regulation.py.
+
+The clean-clone `.ci/run` took 26 min 1 s on 8 cores (commit 221c31c): 1,456 s for
+signoff/autreg.toml, of which 37 s were the planted fault's run, 44 s for core, 29 s for
+power_stage and 8 s each for gate_driver and phase_gen. `.ci/run` prints the wall time of each
+configuration.
 
 ## Setting up and running
 
 Two commands on a fresh machine with the tools listed below:
 
-    make demo    # the whole converter at the typical corner: figures and build/demo/regulation.png
-    make test    # unit tests, the trim logic's testbench and signoff run on every configuration
+    make demo    # the whole converter at the typical corner on the extracted core: figures and build/demo/regulation.png
+    make test    # unit tests, the trim logic's testbench, the layout and signoff run on every configuration
 
 `make test` is what `.ci/run` calls. It installs its Python packages (NumPy, pytest, Matplotlib)
-in build/venv from /usr/bin/python3.
+in build/venv from /usr/bin/python3, draws the four cells with `make layout` and extracts the
+core before sign-off. Other targets:
 
-Tools used: ngspice 45 with XSPICE d_cosim, Icarus Verilog, Python 3, GNU make, and `signoff`,
-the project's sign-off command, which must be on PATH. Only a run whose last line is
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in
-signoff/pending with its reason.
+    make layout               # build/layout/CELL.gds from layout/CELL.tcl, and the core's merged extraction
+    make crossings            # the crossings of the specification's ranges, once outside CI
+    make doc/core_layout.png  # the picture of the core, with KLayout's Python module
+
+Tools used: ngspice 45 with XSPICE d_cosim, Icarus Verilog, Magic with the PDK's magicrc,
+Python 3, GNU make, and `signoff`, the project's sign-off command, which must be on PATH and
+runs KLayout and Netgen for DRC and LVS. Only a run whose last line is SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
