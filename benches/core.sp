@@ -24,9 +24,13 @@ xbcoarse 0 0 0 vtester vtester coarse sky130_fd_sc_hd__buf_2
 vout_source vout_source 0 1.35
 rout_source vout_source vout 0.5
 
-xdut vin vin vout 0 vddl en pulse coarse core
+* the drivers' supply through a sense source, for their charge per pulse
+vdrive vin vin_drive 0
+bq_drive 0 q_drive i=i(vdrive)
+cq_drive q_drive 0 1
+xdut vin vin_drive vout 0 vddl en pulse coarse core
 
-.ic v(xdut.ct)=1.35 v(xdut.cb)=0
+.ic v(xdut.ct)=1.35 v(xdut.cb)=0 v(q_drive)=0
 .tran 0.1n 240n 0 1n
 
 * switch gates around the fourth request (160.5 to 183.5 ns), at half their swing
@@ -54,5 +58,10 @@ xdut vin vin vout 0 vddl en pulse coarse core
 .meas tran ph2_fall when v(xdut.ph2)='vddl/2' fall=1 from=150n
 .meas tran ph2_in_fall when v(xdut.xphase.n2_b)='vddl/2' fall=1 from=175n
 .meas tran ph2_rise when v(xdut.ph2)='vddl/2' rise=1 from=175n
+* drivers' charge from vin over the third and fourth requests, both taken mid phase 2
+.meas tran drive_start find v(q_drive) at=130n
+.meas tran drive_end find v(q_drive) at=230n
+.meas tran driver_charge_pc param='(drive_end-drive_start)/2*1e12'
+.meas tran driver_capacitance_pf param='(drive_end-drive_start)/2/vdd*1e12'
 .meas tran route_skew_ps param='1e12*max(abs((ph1_rise-ph1_in_fall)-(ph2_rise-ph2_in_fall)),abs((ph1_fall-ph1_in_rise)-(ph2_fall-ph2_in_rise)))'
 .end

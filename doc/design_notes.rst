@@ -288,7 +288,10 @@ for a 55 ohm phase-1 loop are in the ratio of the square roots of those figures:
 200 um and then set to 220 (with the 60 um soft segment) and 240 um for the cb floor (next
 entries). The drivers' last stages were scaled with their switches. The driver's charge fell from
 3.9 pF to 3.1 pF times vin on the schematic and reads 3.0 to 3.4 pF on the extracted core, still
-over the 2.0 pF budget. The power stage's own bench delivers 1.96 to 2.31 mA at 1.32 V from 3.0 V
+over the 2.0 pF budget. Of that, the switch gates themselves are 1.97 pF at 100 MHz on the
+extracted core (capacitance bench of signoff/core.toml at tt, small-signal, the mean of each gate
+held off and forced on), so about 1.2 pF is in the drivers' own stages and level shifters, where
+the next cut must come from. The power stage's own bench delivers 1.96 to 2.31 mA at 1.32 V from 3.0 V
 on its extraction, against 1.5 mA required.
 
 cb after a stopped clock

@@ -185,7 +185,8 @@ Third review: drawn core, model and the first circuit
        budget at ss_hot and the drivers scaled with them. The extracted netlist is read for the
        capacitance of the switch gates, ct and cb.
      - row ``efficiency`` at every corner and both inputs on the extracted core; the
-       ``switched_charge`` row of ``signoff/gate_driver.toml``
+       ``switched_charge`` row of ``signoff/gate_driver.toml``; the capacitance bench of
+       ``signoff/core.toml`` (each switch gate, ct, cb) and the core bench's driver charge
    * - L5
      - About 170 uW at ff_cold and 3.6 V were not explained by the plan's loss terms.
      - serious
@@ -208,7 +209,8 @@ Third review: drawn core, model and the first circuit
      - The array's met3 bottom plate with the S2 and S4 drains puts about 2 pF on cb.
      - minor
      - Nothing runs under the array.
-     - the extracted capacitance of cb (1.17 pF of wiring in the power stage's extraction)
+     - own row ``cb_capacitance`` of ``signoff/core.toml`` (at most 2 pF; 1.58 to 1.62 pF on the
+       extracted core)
    * - M2
      - The coth form holds only for equal phases and equal loop resistances.
      - minor

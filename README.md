@@ -143,6 +143,13 @@ The drawn cells' own rows, on their extractions, from the same run:
 | phase_gen | decision to phase-1 output | 2.00 ns (ss_hot) | at most 2 ns |
 | core | dead time at the switch gates, four transitions | 1.47 ns (ff_cold) to 2.55 ns (ss_hot) | 1 to 3 ns |
 | core | delay added by the ph1 and ph2 routes, difference | 6.9 ps (ff_cold) | at most 50 ps |
+| core | cb to everything but ct (own row) | 1.62 pF (ss_hot) | at most 2 pF |
+
+The capacitance bench of signoff/core.toml reads the extracted core's nets at 100 MHz: the switch
+gates are 0.51 pF (g1), 0.58 (g2), 0.30 (g3), 0.12 (g3s) and 0.46 pF (g4), 1.97 pF in all, ct has
+0.50 pF and cb 1.60 pF to everything but each other (tt; `signoff sim signoff/core.toml capacitance
+core` at every corner). The core bench counts 3.0 to 3.3 pF times vin of charge per pulse from the
+drivers' supply, so about 1.2 pF of the switched charge is in the drivers' own stages.
 
 Each design failure met on the way is in doc/design_notes.rst, with the loss budget at every
 corner and the crossings of the specification's ranges, and the plan reviews' failing cases are
