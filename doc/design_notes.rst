@@ -449,6 +449,8 @@ The function bench now starts near regulation (1.6 us instead of 5.5 us), the re
 5.3 us from near regulation, the whole circuit runs on the merged extraction, and the phase
 generator lost its 64-clock counter (65 transistors). A clean-clone `.ci/run` of commit 221c31c
 took 26 min 1 s on 8 cores: 1,456 s for signoff/autreg.toml (37 s of it the planted fault), 44 s
-for core, 29 s for power_stage and 8 s each for gate_driver and phase_gen. The longest single
+for core, 29 s for power_stage and 8 s each for gate_driver and phase_gen. With the capacitance
+bench added to the core, a clean-clone run of commit 758bd3d took 26 min 33 s (1,491 s for
+signoff/autreg.toml, 39 s for core). The longest single
 runs are the corner regulation runs at 3.0 V (8 to 9 minutes each, with eight runs sharing the
 cores) and the no-load run (8 minutes); a mismatch sample takes about 2 minutes.

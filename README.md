@@ -99,8 +99,8 @@ The figures come from transistor-level simulation with the PDK's models at the c
 signoff/autreg.limits.toml. "Extracted" means the whole converter with the drawn core as
 extracted by Magic (capacitance only, fingers merged) and the comparators, divider and output
 capacitor as schematics; these are the figures that sign-off judges, from the clean-clone
-`.ci/run` of commit 221c31c (whole sign-off run, SIGNOFF OPEN, every row that is not pending
-met). "Schematic" means the same benches with every block as its schematic, from
+`.ci/run` of commit 758bd3d (whole sign-off run, SIGNOFF OPEN, every row that is not pending
+met; the run of commit 221c31c gave the same table). "Schematic" means the same benches with every block as its schematic, from
 `signoff sim signoff/autreg.toml regulation recovery function no_load --schematic --samples 0` at
 commit 8d38edd. The drawn blocks' schematics carry no wiring capacitance since they were drawn, so
 cb has no load beyond its devices there and dips further than on the extraction. Each cell gives
@@ -157,13 +157,13 @@ in doc/design_review.rst. What is not met or not built stands in signoff/pending
 
 ![vout, load and switch gates, regulation bench at tt and 3.6 V](doc/regulation_tt_3v6.png)
 
-The plot is of the tt, 3.6 V regulation run of the clean-clone run above (extracted core), drawn
-by scripts/plot_regulation.py.
+The plot is of the tt, 3.6 V regulation run of the clean-clone run of commit 221c31c (extracted
+core), drawn by scripts/plot_regulation.py.
 
-The clean-clone `.ci/run` took 26 min 1 s on 8 cores (commit 221c31c): 1,456 s for
-signoff/autreg.toml, of which 37 s were the planted fault's run, 44 s for core, 29 s for
-power_stage and 8 s each for gate_driver and phase_gen. `.ci/run` prints the wall time of each
-configuration.
+The clean-clone `.ci/run` took 26 min 33 s on 8 cores (commit 758bd3d): 1,491 s for
+signoff/autreg.toml, of which 35 s were the planted fault's run, 39 s for core, 29 s for
+power_stage, 7 s for gate_driver and 8 s for phase_gen. The run of commit 221c31c took
+26 min 1 s. `.ci/run` prints the wall time of each configuration.
 
 ## Setting up and running
 
