@@ -58,7 +58,7 @@ xdut vin vin_drive vout 0 vddl en pulse coarse core
 .meas tran ph2_fall when v(xdut.ph2)='vddl/2' fall=1 from=150n
 .meas tran ph2_in_fall when v(xdut.xphase.n2_b)='vddl/2' fall=1 from=175n
 .meas tran ph2_rise when v(xdut.ph2)='vddl/2' rise=1 from=175n
-* drivers' charge from vin over the third and fourth requests, both taken mid phase 2
+* drivers' charge from vin over two whole periods, 130 to 230 ns, the same point of the cycle
 .meas tran drive_start find v(q_drive) at=130n
 .meas tran drive_end find v(q_drive) at=230n
 .meas tran driver_charge_pc param='(drive_end-drive_start)/2*1e12'

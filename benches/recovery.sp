@@ -22,8 +22,8 @@ vclk_gate clk_gate 0 pwl(0 1 0.3u 1 0.301u 0 1.15u 0 1.151u 1)
 bclk clk_gated 0 v=v(clk_drive)*v(clk_gate)
 xbclk clk_gated 0 0 vtester vtester clk sky130_fd_sc_hd__buf_2
 
-* en low from 3.3 to 4.15 us
-ven_drive en_drive 0 pwl(0 {vddl} 3.3u {vddl} 3.301u 0 4.15u 0 4.151u {vddl})
+* en low from 3.3 to 4.3 us
+ven_drive en_drive 0 pwl(0 {vddl} 3.3u {vddl} 3.301u 0 4.3u 0 4.301u {vddl})
 xben en_drive 0 0 vtester vtester en sky130_fd_sc_hd__buf_2
 
 * code 16, no trim
@@ -41,8 +41,9 @@ rreference reference vref 10k
 vtrim trim_source 0 1.35
 rtrim trim_source trim_ref 100
 
-* 1 mA, with 12 mA for 0.15 us from 2.0 us, far beyond what the stage delivers at any corner
-iload vout 0 pwl(0 1m 2u 1m 2.01u 12m 2.15u 12m 2.16u 1m)
+* 1 mA, with 14 mA for 0.15 us from 2.0 us, far beyond what the stage delivers at any corner
+* (12 mA pulled the output only 242 mV down at ss_cold and 3.6 V)
+iload vout 0 pwl(0 1m 2u 1m 2.01u 14m 2.15u 14m 2.16u 1m)
 
 xdut vin vout 0 vddl clk en vref trim_ref sel_ref t4 t3 t2 t1 t0 decision autreg
 
@@ -64,20 +65,21 @@ meas tran low_enable min v(vout) from=3.3u to=5.3u
 let drop_stop_mv = 1e3 * (valley_before - low_stop)
 let drop_overload_mv = 1e3 * (valley_before - low_overload)
 let drop_enable_mv = 1e3 * (valley_before - low_enable)
+let drop_min_mv = min(min(drop_stop_mv, drop_overload_mv), drop_enable_mv)
 
 * time from each event's end until the output last rises through 1.32 V, and the lowest
 * output after that
 meas tran back_stop when v(vout)=1.32 rise=last from=1.15u to=1.9u
 meas tran back_overload when v(vout)=1.32 rise=last from=2.15u to=3.2u
-meas tran back_enable when v(vout)=1.32 rise=last from=4.15u to=5.3u
+meas tran back_enable when v(vout)=1.32 rise=last from=4.3u to=5.3u
 let after_stop = back_stop + 50n
 let after_overload = back_overload + 50n
 let after_enable = back_enable + 50n
 meas tran floor_stop min v(vout) from=$&after_stop to=1.9u
 meas tran floor_overload min v(vout) from=$&after_overload to=3.2u
 meas tran floor_enable min v(vout) from=$&after_enable to=5.3u
-let recovery_us = 1e6 * max(max(back_stop - 1.15u, back_overload - 2.15u), back_enable - 4.15u)
+let recovery_us = 1e6 * max(max(back_stop - 1.15u, back_overload - 2.15u), back_enable - 4.3u)
 let settled_floor_v = min(min(floor_stop, floor_overload), floor_enable)
-print cb_min_v drop_stop_mv drop_overload_mv drop_enable_mv recovery_us settled_floor_v
+print cb_min_v drop_stop_mv drop_overload_mv drop_enable_mv drop_min_mv recovery_us settled_floor_v
 .endc
 .end

@@ -95,7 +95,7 @@ xd3b_p g3 d3a vin vin sky130_fd_pr__pfet_g5v0d10v5 w=17 l=0.5 ad=4.93 as=4.93 pd
 xd3b_n g3 d3a vss vss sky130_fd_pr__nfet_g5v0d10v5 w=17 l=0.5 ad=4.93 as=4.93 pd=34.58 ps=34.58
 
 * g3s driver
-* sized for the 60 um segment, a third of the s3 channel
+* sized for the 60 um segment, about a quarter of the s3 channel
 xd3sa_p d3sa ls3s_b vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd3sa_n d3sa ls3s_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xd3sb_p g3s d3sa vin vin sky130_fd_pr__pfet_g5v0d10v5 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58

@@ -303,7 +303,8 @@ start flop and its 64-clock timeout were replaced by a coarse comparator: the sa
 fixed string node, about 1.27 V of output, whose decision holds the main S3 off whenever the
 output is below it. The soft segment must then carry 1 mA above that threshold at the weakest
 corner, so it was widened. With the segment alone in phase 2 and a pulse every cycle, the output
-at ss_hot, 3.0 V and 1 mA stalled at 1.11 V with 20 um, 1.29 V with 40 um and 1.34 V with 60 um,
+at ss_hot, 3.0 V and 1 mA stalled at 1.11 V with 20 um, 1.29 V with 40 um and 1.34 V with 60 um
+(S4 then 200 um; the final 240 um S4 only lowers the segment's loop resistance),
 while the lowest cb from vout = 0 at ff_cold and 3.6 V moved only from -0.150 to -0.154 V
 (20 and 40 um), because the segment saturates. It is 60 um.
 
@@ -454,3 +455,23 @@ bench added to the core, a clean-clone run of commit 758bd3d took 26 min 33 s (1
 signoff/autreg.toml, 39 s for core). The longest single
 runs are the corner regulation runs at 3.0 V (8 to 9 minutes each, with eight runs sharing the
 cores) and the no-load run (8 minutes); a mismatch sample takes about 2 minutes.
+
+Recovery events too small at one corner
+---------------------------------------
+
+The recovery bench's events must each pull the output at least 250 mV below regulation, or they
+do not test the phase-2 limit. In the clean-clone run of commit 758bd3d the 12 mA overload of
+0.15 us pulled it only 242 mV down at ss_cold and 3.6 V, where the full stage still delivers
+about 8 mA; earlier, a 0.75 us clock stop and en low gave 239 and 247 mV at ss_hot and 3.0 V on
+the schematic. The stop lasts 0.85 us, en stays low for 1.0 us (0.85 us still gave 242 mV at ss_cold and 3.6 V,
+since the drop depends on where in the pulse cycle en falls) and the overload is 14 mA. The
+bench prints the smallest of the three drops, held by the own row ``recovery_events`` (at least
+250 mV).
+
+Generator cells that shared a name
+----------------------------------
+
+Magic's gencell names a generated device by a short hash of its parameters. In the first gate
+driver two different pfets got the same cell name, so the second was drawn inside the first
+one's cell and LVS failed. The driver's script draws each parameter set with the PDK's
+``sky130::*_draw`` into a cell of its own and places copies with ``getcell``.

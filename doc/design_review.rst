@@ -203,8 +203,9 @@ Third review: drawn core, model and the first circuit
        falling clock edge just before phase 2, holds the main S3 off while the output is below
        it. This replaces the soft-start flop and its 64-clock timeout. The soft segment is
        60 um so that it still carries 1 mA above the coarse threshold at ss_hot and 3.0 V.
-     - own row ``cb_recovery`` (bench ``recovery``: clock stop, overload, en low) and
-       ``cb_floor`` at every corner and both inputs
+     - own rows ``cb_recovery`` (bench ``recovery``: clock stop, overload, en low) and
+       ``recovery_events`` (each event at least 250 mV down), and ``cb_floor``, at every corner
+       and both inputs
    * - M1
      - The array's met3 bottom plate with the S2 and S4 drains puts about 2 pF on cb.
      - minor
