@@ -308,8 +308,9 @@ at ss_hot, 3.0 V and 1 mA stalled at 1.11 V with 20 um, 1.29 V with 40 um and 1.
 while the lowest cb from vout = 0 at ff_cold and 3.6 V moved only from -0.150 to -0.154 V
 (20 and 40 um), because the segment saturates. It is 60 um.
 
-The recovery bench (clock held low, a 12 mA overload, en low, each at least 250 mV down from
-regulation at 1 mA) then gave -0.329 V at ff_cold and 3.6 V on the schematic, and the lowest cb
+The recovery bench (clock held low, a 12 mA overload, en low, from regulation at 1 mA, each
+meant to pull the output at least 250 mV down; see "Recovery events too small at one corner")
+then gave -0.329 V at ff_cold and 3.6 V on the schematic, and the lowest cb
 fell in ordinary regulation pulses, whatever the threshold node (36 or 37 units below the top of
 the string gave the same figure). S4 was widened from 200 to 240 um and S3 narrowed from 190 to
 160 um, which cut the S4 share of the phase-2 loop: -0.291 V on the schematic and -0.256 V on the
@@ -452,7 +453,8 @@ generator lost its 64-clock counter (65 transistors). A clean-clone `.ci/run` of
 took 26 min 1 s on 8 cores: 1,456 s for signoff/autreg.toml (37 s of it the planted fault), 44 s
 for core, 29 s for power_stage and 8 s each for gate_driver and phase_gen. With the capacitance
 bench added to the core, a clean-clone run of commit 758bd3d took 26 min 33 s (1,491 s for
-signoff/autreg.toml, 39 s for core). The longest single
+signoff/autreg.toml, 39 s for core), and with the longer recovery events one of commit 8c7dfae
+took 24 min 24 s. The longest single
 runs are the corner regulation runs at 3.0 V (8 to 9 minutes each, with eight runs sharing the
 cores) and the no-load run (8 minutes); a mismatch sample takes about 2 minutes.
 

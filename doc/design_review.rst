@@ -48,7 +48,8 @@ First review
      - The sampled rows and the no-load run could make CI three times its plan.
      - serious (confirmed: the whole run of commit 9430d80 took 45 min 48 s on 8 cores, and
        clean-clone ``.ci/run`` runs took 30 min 5 s and 41 min 3 s; with the drawn core a
-       clean-clone runs of commits 221c31c and 758bd3d took 26 min 1 s and 26 min 33 s)
+       clean-clone runs of commits 221c31c, 758bd3d and 8c7dfae took 26 min 1 s, 26 min 33 s and
+       24 min 24 s)
      - The sampled rows run at the typical corner only. A mismatch run of the regulation bench
        skips the load step, and the divider current shortens the no-load skip period. The KLU
        solver and a shorter no-load run cut the whole run from 18,300 to 15,700 CPU-seconds, with

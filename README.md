@@ -99,8 +99,9 @@ The figures come from transistor-level simulation with the PDK's models at the c
 signoff/autreg.limits.toml. "Extracted" means the whole converter with the drawn core as
 extracted by Magic (capacitance only, fingers merged) and the comparators, divider and output
 capacitor as schematics; these are the figures that sign-off judges, from the clean-clone
-`.ci/run` of commit 758bd3d (whole sign-off run, SIGNOFF OPEN, every row that is not pending
-met; the run of commit 221c31c gave the same table). "Schematic" means the same benches with every block as its schematic, from
+`.ci/run` of commit 8c7dfae (whole sign-off run, SIGNOFF OPEN, every row that is not pending
+met; the runs of commits 221c31c and 758bd3d gave the same table but for the recovery rows, whose
+events were since lengthened). "Schematic" means the same benches with every block as its schematic, from
 `signoff sim signoff/autreg.toml regulation recovery function no_load --schematic --samples 0` at
 commit 8d38edd. The drawn blocks' schematics carry no wiring capacitance since they were drawn, so
 cb has no load beyond its devices there and dips further than on the extraction. Each cell gives
@@ -115,7 +116,8 @@ the 3.0 V and then the 3.6 V run, extracted first and schematic in parentheses.
 | undershoot, 0.1 to 1 mA step (mV) | 17.3 / 5.2 (18.5 / 11.0) | 17.1 / 13.8 (15.1 / 16.9) | 15.2 / 10.6 (14.8 / 14.6) | 19.3 / 21.5 (19.2 / 16.0) | at most 60 |
 | start-up to a 1.32 V valley (us) | 0.83 / 0.53 (0.83 / 0.53) | 0.96 / 0.53 (0.96 / 0.53) | 0.78 / 0.58 (0.76 / 0.58) | 0.68 / 0.43 (0.73 / 0.38) | at most 10 |
 | lowest cb from enable (V) | -0.147 / -0.241 (-0.254 / -0.271) | -0.156 / -0.251 (-0.236 / -0.251) | -0.131 / -0.214 (-0.260 / -0.284) | -0.136 / -0.249 (-0.280 / -0.301) | at least -0.3 |
-| lowest cb through the recovery events (V) | -0.156 / -0.261 (-0.255 / -0.271) | -0.136 / -0.256 (-0.236 / -0.260) | -0.151 / -0.242 (-0.262 / -0.285) | -0.163 / -0.256 (-0.280 / -0.300) | at least -0.3 |
+| lowest cb through the recovery events (V) | -0.161 / -0.260 (-0.255 / -0.271) | -0.137 / -0.260 (-0.236 / -0.260) | -0.156 / -0.235 (-0.262 / -0.285) | -0.169 / -0.257 (-0.280 / -0.300) | at least -0.3 |
+| smallest drop of the three recovery events (mV) | 326 / 328 | 271 / 294 | 290 / 294 | 369 / 369 | at least 250 (own row) |
 | phase-2 limit released after enable (us) | 0.60 / 0.35 (0.60 / 0.35) | 0.75 / 0.40 (0.75 / 0.40) | 0.60 / 0.35 (0.60 / 0.35) | 0.50 / 0.30 (0.55 / 0.35) | at most 4 |
 
 Other figures, extracted core, from the same clean-clone run unless the row says otherwise:
@@ -160,10 +162,10 @@ in doc/design_review.rst. What is not met or not built stands in signoff/pending
 The plot is of the tt, 3.6 V regulation run of the clean-clone run of commit 221c31c (extracted
 core), drawn by scripts/plot_regulation.py.
 
-The clean-clone `.ci/run` took 26 min 33 s on 8 cores (commit 758bd3d): 1,491 s for
-signoff/autreg.toml, of which 35 s were the planted fault's run, 39 s for core, 29 s for
-power_stage, 7 s for gate_driver and 8 s for phase_gen. The run of commit 221c31c took
-26 min 1 s. `.ci/run` prints the wall time of each configuration.
+The clean-clone `.ci/run` took 24 min 24 s on 8 cores (commit 8c7dfae): 1,361 s for
+signoff/autreg.toml, of which 32 s were the planted fault's run, 38 s for core, 30 s for
+power_stage and 7 s each for gate_driver and phase_gen. The runs of commits 221c31c and 758bd3d
+took 26 min 1 s and 26 min 33 s. `.ci/run` prints the wall time of each configuration.
 
 ## Setting up and running
 
