@@ -103,7 +103,7 @@ capacitor as schematics; these are the figures that sign-off judges, from the cl
 met; the runs of commits 221c31c and 758bd3d gave the same table but for the recovery rows, whose
 events were since lengthened). "Schematic" means the same benches with every block as its schematic, from
 `signoff sim signoff/autreg.toml regulation recovery function no_load --schematic --samples 0` at
-commit 8d38edd. The drawn blocks' schematics carry no wiring capacitance since they were drawn, so
+commit 8d38edd, whose recovery events were the earlier, shorter ones. The drawn blocks' schematics carry no wiring capacitance since they were drawn, so
 cb has no load beyond its devices there and dips further than on the extraction. Each cell gives
 the 3.0 V and then the 3.6 V run, extracted first and schematic in parentheses.
 
