@@ -225,6 +225,16 @@ def logic_fragment(folder):
     return text
 
 
+def steady_efficiency(vectors, start, stop):
+    """The integrators' growth from start to stop, and the efficiency over that span: what the
+    stage delivers less the divider's share, over all that the stage, drivers and logic draw."""
+    time = measure.vector(vectors, "time")
+    grown = {name: measure.growth(time, measure.vector(vectors, f"v({name})"), start, stop)
+             for name in ("q_stage", "q_drive", "q_deliver", "e_stage", "e_drive", "e_logic", "e_deliver", "e_divider")}
+    useful = grown["e_deliver"] - grown["e_divider"]
+    return grown, measure.efficiency(useful, [grown["e_stage"], grown["e_drive"], grown["e_logic"]])
+
+
 def figures(vectors, plan, vdd):
     time = measure.vector(vectors, "time")
     vout = measure.vector(vectors, "v(vout)")
@@ -246,10 +256,7 @@ def figures(vectors, plan, vdd):
     result["ripple_1ma_mv"] = 1e3 * (vout[part].max() - vout[part].min())
     span = heavy[-1] - heavy[0]
     count = len(heavy) - 1
-    grown = {name: measure.growth(time, measure.vector(vectors, f"v({name})"), heavy[0], heavy[-1])
-             for name in ("q_stage", "q_drive", "q_deliver", "e_stage", "e_drive", "e_logic", "e_deliver", "e_divider")}
-    useful = grown["e_deliver"] - grown["e_divider"]
-    result["efficiency_pct"] = measure.efficiency(useful, [grown["e_stage"], grown["e_drive"], grown["e_logic"]])
+    grown, result["efficiency_pct"] = steady_efficiency(vectors, heavy[0], heavy[-1])
     result["pulse_rate_1ma_mhz"] = 1e-6 * count / span
     lows, ripples = [heavy_valleys], [measure.pulse_ripple(time, vout, heavy, lead, lag)]
 

@@ -86,21 +86,21 @@ module autreg_model_params (
             number++;
             if (line.len() > 0 && line[line.len() - 1] == "\n")
                 line = line.substr(0, line.len() - 2);
-            if (line.len() == 0 || line[0] == "#")
-                continue;
-            trailing = "";
-            count = $sscanf(line, "%s %s %g %s", name, equals, value, trailing);
-            if (count != 3 || equals != "=")
-                $fatal(1, "model parameters: %s line %0d is not 'name = number': %s", path, number, line);
-            index = find(name);
-            if (index < 0)
-                $fatal(1, "model parameters: %s line %0d names no parameter: %s", path, number, name);
-            if (seen[index])
-                $fatal(1, "model parameters: %s gives %s twice", path, name);
-            if (!in_range(index, value))
-                $fatal(1, "model parameters: %s = %g is out of range", name, value);
-            values[index] = value;
-            seen[index] = 1'b1;
+            if (line.len() > 0 && line[0] != "#") begin
+                trailing = "";
+                count = $sscanf(line, "%s %s %g %s", name, equals, value, trailing);
+                if (count != 3 || equals != "=")
+                    $fatal(1, "model parameters: %s line %0d is not 'name = number': %s", path, number, line);
+                index = find(name);
+                if (index < 0)
+                    $fatal(1, "model parameters: %s line %0d names no parameter: %s", path, number, name);
+                if (seen[index])
+                    $fatal(1, "model parameters: %s gives %s twice", path, name);
+                if (!in_range(index, value))
+                    $fatal(1, "model parameters: %s = %g is out of range", name, value);
+                values[index] = value;
+                seen[index] = 1'b1;
+            end
         end
         $fclose(file);
 
