@@ -22,3 +22,8 @@ rtl-test: build/rtl/autreg_trim_tb.vvp build/cosim/autreg_trim.vvp
 	$(VVP) -N build/rtl/autreg_trim_tb.vvp > build/rtl/autreg_trim_tb.log 2>&1; \
 	status=$$?; cat build/rtl/autreg_trim_tb.log; \
 	test $$status -eq 0 && tail -n 1 build/rtl/autreg_trim_tb.log | grep -Eq '^logic: [0-9]+ passed, 0 failed$$'
+
+# the logic bench around the real-number model and its reset test, as signoff runs them
+.PHONY: logic
+logic:
+	$(PYTHON_BASE) benches/logic.py build/logic
