@@ -477,3 +477,53 @@ Magic's gencell names a generated device by a short hash of its parameters. In t
 driver two different pfets got the same cell name, so the second was drawn inside the first
 one's cell and LVS failed. The driver's script draws each parameter set with the PDK's
 ``sky130::*_draw`` into a cell of its own and places copies with ``getcell``.
+
+Logic bench
+-----------
+
+The logic bench runs the trim logic against the real-number model in Icarus. The trim logic's
+en, sel_ref and trim drive the model, and the model's decision is fed back to the trim logic on a
+20 MHz clock. The model reads its block parameters from tests/cases/model_params_tt.txt, which
+holds typical-corner figures for tests only, and the testbench drives the comparator offset
+itself so that it can be swept. The expected code is found in the testbench by a scan over all 32
+codes for the highest one at which trim_ref times the model's divider ratio, plus the offset,
+reaches vref (0 if none does). It does not depend on the successive-approximation logic.
+
+=====================  ==========================================================================
+check                  cases
+=====================  ==========================================================================
+search and run code    trim_ref midway between the thresholds of adjacent codes, so that the
+                       search ends at each code 0 to 31, at offsets of -20, -5, 0, +5 and +20 mV
+trial codes            each trial is decided on at two rising edges, most significant bit first
+saturation             trim_ref of 0, 1.0 and 1.25 V (code 0, run code 4) and of 1.6, 2.0 and
+                       3.3 V (code 31, run code 31), at -20 and +20 mV
+load port              each stored run code, and every code 0 to 31, loaded after a reset, gives
+                       exactly that trim with en high and sel_ref low
+reset in a search      reset 1, 4, 7 and 9 clocks into a search gives the reset values at once and
+                       across a falling edge, no search resumes, and the next search is right
+en and sel_ref         sel_ref high and en low while busy, neither rises while the other is high,
+                       and the model makes no pulse while sel_ref is high
+=====================  ==========================================================================
+
+The reset test asserts rst_n with start, load, code_in and the model's preset unknown and the
+clock running. After three rising edges in reset it counts the output bits that are X or Z: the
+nine of the trim logic and the model's decision and pulse.
+
+benches/logic.py compiles both testbenches from source into its run folder and prints
+``failures`` and ``unknown_outputs``. It prints no figure and exits non-zero on a missing tool or
+file, a compile error, a non-zero exit of vvp, a tripped watchdog (10,000 clocks against about
+3,100 for a full run), a missing or garbled summary line, or a failure count that differs from
+the failures printed. ``make logic`` runs it into build/logic.
+
+=====================  =====================  ==========
+figure                 value                  limit
+=====================  =====================  ==========
+logic.failures         0 (5,756 checks pass)  at most 0
+logic.unknown_outputs  0 of 11 bits           at most 0
+=====================  =====================  ==========
+
+These come from ``signoff sim signoff/autreg.toml logic --corner tt`` and from ``make logic`` on a
+clean clone of commit e4a3d93. The planted fault sar_slip, which builds the next trial code from
+trim instead of the resolved code, gave failures = 447 (unknown_outputs 0) with the same command
+on a patched copy. The sign-off run's faults check has not yet judged it, since no whole
+sign-off run was made with this bench.
