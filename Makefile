@@ -8,7 +8,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all demo test unit-test rtl-test generated check-generated signoff pending clean layout crossings
+.PHONY: all demo test unit-test rtl-test generated check-generated signoff pending clean layout crossings flow
 
 all: $(VENV)/done build/cosim/autreg_trim.vvp
 
@@ -66,6 +66,10 @@ doc/core_layout.png: build/layout/core.gds scripts/plot_layout.py
 crossings: all layout
 	-$(SIGNOFF) run signoff/crossings/converter.toml -j $(JOBS)
 	-$(SIGNOFF) run signoff/crossings/drawn_core.toml -j $(JOBS)
+
+# the trim logic through the kit's OpenROAD flow; every run starts afresh in build/flow
+flow:
+	bash flow/run_flow.sh build/flow
 
 test: unit-test rtl-test layout
 	bash scripts/run_signoff.sh $(SIGNOFF) $(JOBS)
