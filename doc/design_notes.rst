@@ -477,3 +477,58 @@ Magic's gencell names a generated device by a short hash of its parameters. In t
 driver two different pfets got the same cell name, so the second was drawn inside the first
 one's cell and LVS failed. The driver's script draws each parameter set with the PDK's
 ``sky130::*_draw`` into a cell of its own and places copies with ``getcell``.
+
+OpenROAD flow of the trim logic
+-------------------------------
+
+autreg_trim goes through the kit's stock OpenROAD flow scripts on sky130hd, with flow/config.mk
+and flow/constraint.sdc. ``bash flow/run_flow.sh RUN_DIR`` runs the flow and the KLayout DRC into
+RUN_DIR/orfs, which it empties first, and prints the three figures of the bench ``flow``. ``make
+flow`` uses build/flow, and the bench uses its own run folder. Synthesis keeps 15 registers,
+because en always equals done and the two are merged. The routed block has 136 cells
+(1,121 um2) in a die of 60.8 by 60.8 um.
+
+==========================  ==========================================================
+setting                     value
+==========================  ==========================================================
+clock                       clk, 50 ns (20 MHz), uncertainty 0.2 ns setup, 0.05 ns hold
+derate                      0.95 early, 1.05 late, on cells and nets
+slow corner                 sky130_fd_sc_hd__ss_n40C_1v60
+fast corner                 sky130_fd_sc_hd__ff_n40C_1v95
+port delays                 0 to 10 ns from the clock's mean arrival at the registers
+drive and load              sky130_fd_sc_hd__buf_2 on inputs, 20 fF on outputs
+HOLD_SLACK_MARGIN           0.2 ns
+floorplan                   CORE_UTILIZATION 30, CORE_MARGIN 4 um, PLACE_DENSITY 0.5
+seed and limits             OR_SEED 7, 64 detailed-routing iterations, 5 antenna passes
+==========================  ==========================================================
+
+Both libraries lie outside the 1.71 to 1.89 V rail, and at 1.60 V the -40 C library is the
+slower. On the routed layout of the run below, an OpenSTA session with the 100 C libraries in
+place of the -40 C ones gave 12.49 ns of setup slack (against 12.19 ns) and 0.22 ns of hold slack
+(against 0.20 ns), so the -40 C libraries are the worse at both ends.
+
+Every register acts on the falling edge, and the inputs change after the rising edge, so each port
+path has half a period. The port delays count from the built clock tree, so the flow skips its own
+repair after clock tree synthesis and repairs timing in a hook (flow/post_cts.tcl) once the SDC has
+been read again. A second hook (flow/corner_slack.tcl) writes the worst setup and hold slack at each
+corner on the extracted routed layout, and flow/flow_report.py checks them against the flow's own
+worst slack over both corners. The violation count adds the detailed router's DRC errors, the
+antenna nets of the last check, the KLayout DRC items of the final GDS (back end and grid rules of
+the kit's deck, run on one thread) and the max slew, capacitance and fanout violators of the final
+report.
+
+Flow run of commit a22a34b (``make flow``) and ``signoff sim signoff/autreg.toml flow --corner tt``
+on the same commit printed the same figures:
+
+==============  ======  ======  =======  ==========
+figure          slow    fast    printed  limit
+==============  ======  ======  =======  ==========
+setup_slack_ns  12.19   14.09   12.1925  at least 0
+hold_slack_ns   0.82    0.20    0.2029   at least 0
+violations                      0        at most 0
+==============  ======  ======  =======  ==========
+
+The worst setup path runs from the start input, with its 10 ns budget, to the done register.
+The worst hold path is sel_ref's own feedback at the fast corner, which repair left alone because
+it was above the 0.2 ns margin when the tree was built. The whole run, DRC included, took 63 s of
+wall time on two cores.
