@@ -8,7 +8,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all demo test unit-test rtl-test generated check-generated signoff pending clean layout crossings flow
+.PHONY: all demo test unit-test rtl-test model-test generated check-generated signoff pending clean layout crossings flow model-sweeps
 
 all: $(VENV)/done build/cosim/autreg_trim.vvp
 
@@ -67,11 +67,21 @@ crossings: all layout
 	-$(SIGNOFF) run signoff/crossings/converter.toml -j $(JOBS)
 	-$(SIGNOFF) run signoff/crossings/drawn_core.toml -j $(JOBS)
 
+# The model bench at each corner, four at a time, then the model over load, input and 1 ms
+# records from the parameters that each run wrote. A corner whose run fails stops the sweeps.
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold
+model-sweeps: all layout
+	rm -rf build/model
+	for corner in $(MODEL_CORNERS); do \
+	  $(SIGNOFF) sim signoff/autreg.toml model --corner $$corner -j 1 --out build/model/$$corner > build/model_$$corner.log 2>&1 & \
+	done; wait
+	$(PYTHON) scripts/model_sweeps.py build/model doc
+
 # the trim logic through the kit's OpenROAD flow; every run starts afresh in build/flow
 flow:
 	bash flow/run_flow.sh build/flow
 
-test: unit-test rtl-test layout
+test: unit-test rtl-test model-test layout
 	bash scripts/run_signoff.sh $(SIGNOFF) $(JOBS)
 
 clean:

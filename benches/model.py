@@ -346,7 +346,7 @@ def model_figures(output):
     return {name: found[name] for name in MODEL_FIGURES}
 
 
-def run_model(folder, params, vdd, vddl, code):
+def run_model(folder, params, vdd, code):
     path = folder / "model_params.txt"
     path.write_text("".join(f"{name} = {value:.8g}\n" for name, value in params.items()))
     binary = folder / "autreg_model_run.vvp"
@@ -354,7 +354,7 @@ def run_model(folder, params, vdd, vddl, code):
                                *[str(ROOT / source) for source in MODEL_SOURCES]], capture_output=True, text=True)
     if compiled.returncode != 0:
         raise BenchError(f"iverilog failed: {compiled.stderr.strip()}")
-    run = subprocess.run(["vvp", "-N", str(binary), f"+params={path}", f"+vin={vdd:g}", f"+vddl={vddl:g}",
+    run = subprocess.run(["vvp", "-N", str(binary), f"+params={path}", f"+vin={vdd:g}",
                           f"+code={code}", f"+load={LOAD:g}", f"+vout_start={MODEL_START:g}",
                           f"+settle={MODEL_SETTLE}", f"+cycles={MODEL_CYCLES}"],
                          capture_output=True, text=True, cwd=folder)
@@ -404,7 +404,7 @@ def main():
 
         code, transistor_efficiency, transistor_rate = transistors(
             folder, vdd, temp, vddl, (header, netlist, regulation.logic_fragment(folder)))
-        model = run_model(folder, params, vdd, vddl, code)
+        model = run_model(folder, params, vdd, code)
     except (BenchError, measure.MeasureError) as error:
         raise SystemExit(f"model: {error}")
 

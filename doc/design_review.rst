@@ -195,8 +195,9 @@ Third review: drawn core, model and the first circuit
        damped integration. Charge and energy now come from integrators inside the simulation,
        and the regulation bench prints the loss budget at every corner.
      - regulation figures ``loss_ratio_uw``, ``loss_stage_uw``, ``loss_driver_uw``,
-       ``loss_logic_uw``, ``stage_charge_pc``, ``driver_charge_pc``; the model row is not built
-       yet (listed in ``signoff/pending``)
+       ``loss_logic_uw``, ``stage_charge_pc``, ``driver_charge_pc``; row ``model_agreement``
+       (bench ``model``) at every corner, whose model has a parameter for each of these losses
+       and agrees with the transistors within 0.5 points
    * - L6
      - After a stopped clock the first full-drive pulses took cb to -0.383 V at ff_cold, 3.6 V.
      - serious
@@ -216,8 +217,12 @@ Third review: drawn core, model and the first circuit
    * - M2
      - The coth form holds only for equal phases and equal loop resistances.
      - minor
-     - The model's own test sets them equal.
-     - open: the model is not built yet
+     - The model's own test checks the coth form with equal phases and equal loops, and the
+       duty-cycle form (1 - ab) / (4fC (1 - a)(1 - b)) with 17 and 33 ns phases and loops of
+       120 and 40 ohm, which tells a swapped phase apart.
+     - ``make model-test`` (tests/model/autreg_model_tb.sv) and tests/test_model.py, which
+       plants a doubled flying capacitor, doubled switches, a swapped phase, a wrong offset sign
+       and a lost gate charge in copies of the model and sees each fail
    * - M3
      - Capacitance-only extraction hides strap resistance in the phase loops.
      - minor

@@ -12,7 +12,6 @@ module autreg_model #(
 
     // operating point
     input  real        vin,
-    input  real        vddl,
     input  real        vref,
     input  real        trim_ref,
     input  real        i_load,

@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 // Runs the model at one operating point and prints its figures over a window after settling.
-// Plusargs: params, vin, vddl, code, load (A) or load_low, load_high and step_cycles for a
+// Plusargs: params, vin, code, load (A) or load_low, load_high and step_cycles for a
 // square load, vout_start, settle and cycles (clock counts), and trace=FILE for a record of
 // every rising edge.
 module autreg_model_run;
@@ -12,7 +12,7 @@ module autreg_model_run;
     logic       clk = 1'b0;
     logic       preset = 1'b1;
     logic [4:0] trim;
-    real        vin, vddl, i_load, load_low, load_high, vout_start;
+    real        vin, i_load, load_low, load_high, vout_start;
     int         code, settle, cycles, step_cycles, trace;
     string      trace_path;
 
@@ -26,7 +26,7 @@ module autreg_model_run;
 
     autreg_model #(.PERIOD(PERIOD)) model (
         .clk, .en(1'b1), .sel_ref(1'b0), .trim, .preset, .vout_preset(vout_start),
-        .vin, .vddl, .vref(VREF), .trim_ref(0.0), .i_load,
+        .vin, .vref(VREF), .trim_ref(0.0), .i_load,
         .r_s1, .r_s2, .r_s3, .r_s4, .c_fly, .c_out, .c_bottom, .c_top, .c_gate, .i_quiescent,
         .e_clock, .e_pulse, .t_cmp, .t_dead, .offset, .ratio_code0, .ratio_step, .r_divider,
         .decision, .pulse, .vout, .v_fly, .valley, .peak, .ripple, .e_vin, .e_vddl, .e_load,
@@ -53,7 +53,6 @@ module autreg_model_run;
         int     valleys;
 
         vin = required_real("vin");
-        vddl = required_real("vddl");
         vout_start = required_real("vout_start");
         code = required_int("code");
         settle = required_int("settle");
@@ -81,7 +80,7 @@ module autreg_model_run;
             trace = $fopen(trace_path, "w");
             if (trace == 0)
                 $fatal(1, "model run: cannot write %s", trace_path);
-            $fdisplay(trace, "time_us load_ma vout_v pulse");
+            $fdisplay(trace, "time_us load_ma vout_v pulse valley_v");
         end
 
         wait (ready);
@@ -106,7 +105,7 @@ module autreg_model_run;
             i_load = ((cycle / step_cycles) % 2 == 0) ? load_low : load_high;
             #25 clk = 1'b1;
             if (trace != 0)
-                $fdisplay(trace, "%.4f %.4f %.6f %0d", $realtime / 1000.0, 1e3 * i_load, vout, pulse);
+                $fdisplay(trace, "%.4f %.4f %.6f %0d %.6f", $realtime / 1000.0, 1e3 * i_load, vout, pulse, valley);
             if (cycle >= settle && pulse) begin
                 valleys++;
                 valley_low = (valley < valley_low) ? valley : valley_low;

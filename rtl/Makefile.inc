@@ -27,3 +27,17 @@ rtl-test: build/rtl/autreg_trim_tb.vvp build/cosim/autreg_trim.vvp
 .PHONY: logic
 logic:
 	$(PYTHON_BASE) benches/logic.py build/logic
+
+# the real-number model's own known answers
+MODEL_RTL := model/autreg_model.sv
+MODEL_TESTBENCH := tests/model/autreg_model_tb.sv
+
+build/model_test/autreg_model_tb.vvp: $(MODEL_RTL) $(MODEL_TESTBENCH)
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s autreg_model_tb -o $@ $(MODEL_RTL) $(MODEL_TESTBENCH)
+
+.PHONY: model-test
+model-test: build/model_test/autreg_model_tb.vvp
+	$(VVP) -N $< > build/model_test/autreg_model_tb.log 2>&1; \
+	status=$$?; cat build/model_test/autreg_model_tb.log; \
+	test $$status -eq 0 && grep -Eq '^model: [0-9]+ passed, 0 failed$$' build/model_test/autreg_model_tb.log

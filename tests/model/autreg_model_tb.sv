@@ -32,7 +32,7 @@ module autreg_model_tb;
 
     autreg_model #(.PERIOD(PERIOD)) dut (
         .clk, .en, .sel_ref, .trim, .preset, .vout_preset,
-        .vin(VIN), .vddl(1.8), .vref(0.9), .trim_ref, .i_load,
+        .vin(VIN), .vref(0.9), .trim_ref, .i_load,
         .r_s1, .r_s2, .r_s3, .r_s4, .c_fly(FLYING), .c_out, .c_bottom, .c_top, .c_gate,
         .i_quiescent, .e_clock, .e_pulse, .t_cmp, .t_dead, .offset, .ratio_code0, .ratio_step,
         .r_divider, .decision, .pulse, .vout, .v_fly, .valley, .peak, .ripple, .e_vin, .e_vddl,

@@ -9,7 +9,6 @@ module autreg_logic_tb;
     // operating point of the model
     localparam real VREF = 0.9;
     localparam real VIN = 3.3;
-    localparam real VDDL = 1.8;
     localparam real LOAD = 0.1e-3;
     localparam real VOUT_START = 1.35;
 
@@ -83,7 +82,7 @@ module autreg_logic_tb;
     // the bench drives the comparator offset to sweep it
     autreg_model #(.PERIOD(PERIOD * 1e-9)) model (
         .clk, .en, .sel_ref, .trim, .preset, .vout_preset(VOUT_START),
-        .vin(VIN), .vddl(VDDL), .vref(VREF), .trim_ref, .i_load(LOAD),
+        .vin(VIN), .vref(VREF), .trim_ref, .i_load(LOAD),
         .r_s1, .r_s2, .r_s3, .r_s4, .c_fly, .c_out, .c_bottom, .c_top, .c_gate, .i_quiescent,
         .e_clock, .e_pulse, .t_cmp, .t_dead, .offset(comparator_offset), .ratio_code0,
         .ratio_step, .r_divider,

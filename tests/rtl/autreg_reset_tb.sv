@@ -46,7 +46,7 @@ module autreg_reset_tb;
 
     autreg_model #(.PERIOD(PERIOD * 1e-9)) model (
         .clk, .en, .sel_ref, .trim, .preset, .vout_preset(1.35),
-        .vin(3.3), .vddl(1.8), .vref(0.9), .trim_ref(1.35), .i_load(0.1e-3),
+        .vin(3.3), .vref(0.9), .trim_ref(1.35), .i_load(0.1e-3),
         .r_s1, .r_s2, .r_s3, .r_s4, .c_fly, .c_out, .c_bottom, .c_top, .c_gate, .i_quiescent,
         .e_clock, .e_pulse, .t_cmp, .t_dead, .offset, .ratio_code0, .ratio_step, .r_divider,
         .decision, .pulse, .vout, .v_fly, .valley, .peak, .ripple, .e_vin, .e_vddl, .e_load,
