@@ -383,8 +383,13 @@ def transistors(folder, vdd, temp, vddl, parts):
     pulses = measure.rising_edges(time, measure.vector(vectors, regulation.GATE), 0.5 * vdd)
     steady = measure.pulses_inside(pulses, STEADY_FROM, STOP, least=3)
     _, efficiency = regulation.steady_efficiency(vectors, steady[0], steady[-1])
-    rate = (len(steady) - 1) / (steady[-1] - steady[0])
-    return code, efficiency, rate
+    vout = measure.vector(vectors, "v(vout)")
+    _, valleys = measure.valleys(time, vout, steady, 20e-9, 5e-9)
+    return code, {"transistor_efficiency_pct": efficiency,
+                  "transistor_pulse_rate_mhz": 1e-6 * (len(steady) - 1) / (steady[-1] - steady[0]),
+                  "transistor_valley_min_v": float(valleys.min()),
+                  "transistor_valley_max_v": float(valleys.max()),
+                  "transistor_ripple_max_mv": 1e3 * measure.pulse_ripple(time, vout, steady, 20e-9, 5e-9)}
 
 
 def main():
@@ -402,18 +407,15 @@ def main():
         found |= values(simulate(folder, "model_core", core))
         params = parameters(found, vdd)
 
-        code, transistor_efficiency, transistor_rate = transistors(
-            folder, vdd, temp, vddl, (header, netlist, regulation.logic_fragment(folder)))
+        code, circuit = transistors(folder, vdd, temp, vddl, (header, netlist, regulation.logic_fragment(folder)))
         model = run_model(folder, params, vdd, code)
     except (BenchError, measure.MeasureError) as error:
         raise SystemExit(f"model: {error}")
 
-    print(f"model_efficiency_pct = {model['model_efficiency_pct']:.4f}")
-    print(f"transistor_efficiency_pct = {transistor_efficiency:.4f}")
-    print(f"efficiency_error_pp = {abs(model['model_efficiency_pct'] - transistor_efficiency):.4f}")
-    print(f"model_pulse_rate_mhz = {model['model_pulse_rate_mhz']:.4f}")
-    print(f"transistor_pulse_rate_mhz = {1e-6 * transistor_rate:.4f}")
-    print(f"model_vout_mean_v = {model['model_vout_mean_v']:.5f}")
+    print(f"efficiency_error_pp = {abs(model['model_efficiency_pct'] - circuit['transistor_efficiency_pct']):.4f}")
+    for name in ("efficiency_pct", "pulse_rate_mhz", "valley_min_v", "valley_max_v", "ripple_max_mv"):
+        print(f"model_{name} = {model['model_' + name]:.5g}")
+        print(f"transistor_{name} = {circuit['transistor_' + name]:.5g}")
     print(f"trim_code = {code}")
     units = {"r_": (1, "ohm"), "c_": (1e12, "pf"), "e_": (1e12, "pj"), "t_": (1e9, "ns"), "i_": (1e6, "ua")}
     for name, value in params.items():

@@ -85,10 +85,10 @@ module autreg_model_run;
 
         wait (ready);
 
-        // preset on the first edge
-        #25 clk = 1'b1;
+        // preset on the first edge; each edge is read 1 ns after it, once the model has acted
+        #24 clk = 1'b1;
         #25 clk = 1'b0;
-        preset = 1'b0;
+        #1 preset = 1'b0;
 
         for (int cycle = 0; cycle < settle + cycles; cycle++) begin
             if (cycle == settle) begin
@@ -103,9 +103,10 @@ module autreg_model_run;
                 valleys = 0;
             end
             i_load = ((cycle / step_cycles) % 2 == 0) ? load_low : load_high;
-            #25 clk = 1'b1;
+            #24 clk = 1'b1;
+            #1;
             if (trace != 0)
-                $fdisplay(trace, "%.4f %.4f %.6f %0d %.6f", $realtime / 1000.0, 1e3 * i_load, vout, pulse, valley);
+                $fdisplay(trace, "%.4f %.4f %.6f %0d %.6f", ($realtime - 1.0) / 1000.0, 1e3 * i_load, vout, pulse, valley);
             if (cycle >= settle && pulse) begin
                 valleys++;
                 valley_low = (valley < valley_low) ? valley : valley_low;
@@ -113,7 +114,8 @@ module autreg_model_run;
                 if (valleys > 1)
                     ripple_high = (ripple > ripple_high) ? ripple : ripple_high;
             end
-            #25 clk = 1'b0;
+            #24 clk = 1'b0;
+            #1;
             if (cycle >= settle)
                 vout_sum += vout;
         end

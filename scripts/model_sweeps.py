@@ -150,12 +150,12 @@ def main():
 
     # efficiency against load and input
     figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.6), sharey=True)
-    for corner in CORNERS:
+    for color, corner in enumerate(CORNERS):
         for vin, style in zip(LOAD_INPUTS_V, (":", "-", "--")):
             values = [results[("load", corner, vin, round(load, 2))]["model_efficiency_pct"] for load in LOADS_MA]
-            left.plot(LOADS_MA, values, style, label=f"{corner}, {vin:.1f} V" if vin != 3.3 else None)
+            left.plot(LOADS_MA, values, style, color=f"C{color}")
         right.plot(INPUTS_V, [results[("input", corner, round(vin, 2), 1.0)]["model_efficiency_pct"] for vin in INPUTS_V],
-                   label=corner)
+                   color=f"C{color}", label=corner)
     for axis in (left, right):
         axis.axhline(LIMITS["efficiency_pct"], color="gray", linewidth=0.8, linestyle=":")
         axis.grid(alpha=0.3)
@@ -178,8 +178,10 @@ def main():
     upper.set_xlabel("time (us), load 0.1 and 1 mA in turn every 100 us")
     first_step = next(row[0] for index, row in enumerate(rows) if index and row[1] > rows[index - 1][1])
     zoom = [row for row in rows if first_step - 1.5 <= row[0] <= first_step + 3.0]
-    lower.step([row[0] for row in zoom], [row[2] for row in zoom], where="post", linewidth=0.8, label="vout at each rising edge")
-    lower.plot([row[0] for row in zoom if row[3]], [row[4] for row in zoom if row[3]], "o", markersize=3, label="valley")
+    lower.plot([row[0] for row in zoom], [row[2] for row in zoom], ".-", linewidth=0.6, markersize=2,
+               label="vout half a period after each rising edge")
+    lower.plot([row[0] for row in zoom if row[3]], [row[4] for row in zoom if row[3]], "o", markersize=3,
+               label="valley, at the start of phase 1")
     lower.set_xlabel("time (us), the first step from 0.1 to 1 mA")
     lower.set_ylabel("vout (V)")
     lower.legend(fontsize=7)

@@ -60,10 +60,12 @@ module autreg_model_tb;
         end
     endtask
 
+    // each edge is read 1 ns after it, once the model has acted
     task automatic cycles(input int count);
         repeat (count) begin
-            #25 clk = 1'b1;
+            #24 clk = 1'b1;
             #25 clk = 1'b0;
+            #1;
         end
     endtask
 
