@@ -385,11 +385,15 @@ def transistors(folder, vdd, temp, vddl, parts):
     _, efficiency = regulation.steady_efficiency(vectors, steady[0], steady[-1])
     vout = measure.vector(vectors, "v(vout)")
     _, valleys = measure.valleys(time, vout, steady, 20e-9, 5e-9)
+    die_vin = measure.vector(vectors, "v(vin)")
+    window = measure.window_slice(time, steady[0], steady[-1])
     return code, {"transistor_efficiency_pct": efficiency,
                   "transistor_pulse_rate_mhz": 1e-6 * (len(steady) - 1) / (steady[-1] - steady[0]),
                   "transistor_valley_min_v": float(valleys.min()),
                   "transistor_valley_max_v": float(valleys.max()),
-                  "transistor_ripple_max_mv": 1e3 * measure.pulse_ripple(time, vout, steady, 20e-9, 5e-9)}
+                  "transistor_ripple_max_mv": 1e3 * measure.pulse_ripple(time, vout, steady, 20e-9, 5e-9),
+                  "transistor_vin_min_v": float(die_vin[window].min()),
+                  "transistor_vin_max_v": float(die_vin[window].max())}
 
 
 def main():
@@ -416,6 +420,8 @@ def main():
     for name in ("efficiency_pct", "pulse_rate_mhz", "valley_min_v", "valley_max_v", "ripple_max_mv"):
         print(f"model_{name} = {model['model_' + name]:.5g}")
         print(f"transistor_{name} = {circuit['transistor_' + name]:.5g}")
+    print(f"transistor_vin_min_v = {circuit['transistor_vin_min_v']:.4f}")
+    print(f"transistor_vin_max_v = {circuit['transistor_vin_max_v']:.4f}")
     print(f"trim_code = {code}")
     units = {"r_": (1, "ohm"), "c_": (1e12, "pf"), "e_": (1e12, "pj"), "t_": (1e9, "ns"), "i_": (1e6, "ua")}
     for name, value in params.items():

@@ -1,0 +1,222 @@
+AUTREG datasheet
+================
+
+AUTREG is a 1.35 V supply for the core rail of a microcontroller on SKY130 (sky130A). It takes a
+3.0 to 3.6 V input and delivers up to 1 mA through a 2:1 series-parallel switched-capacitor stage
+with a 148 pF flying capacitor and a 2.5 nF output capacitor, both on chip. The stage is
+regulated by pulse skipping: at every rising edge of the 20 MHz clock a comparator checks a
+trimmed divider tap against the 0.9 V reference, and the stage runs one phase-1 interval only
+when the output is low. A 5-bit successive-approximation search sets the divider code at test
+against a 1.35 V reference on trim_ref.
+
+Unless a row says otherwise, figures come from transistor-level simulation with the PDK's
+models, with the power stage, gate driver and phase generator as drawn and extracted by Magic
+(capacitance only) and the comparators, divider and output capacitor as schematics. The source
+of each figure is named in the tables:
+
+- CI run: the whole sign-off run (``signoff run signoff/autreg.toml`` and the other
+  configurations) of the clean-clone ``.ci/run`` of commit 8c7dfae, extracted core. The circuits
+  and these benches have not changed since.
+- model bench: ``signoff sim signoff/autreg.toml model --corner C`` at commit 1c67c61, run by
+  ``make model-sweeps``. It simulates the whole circuit at 1 mA from near regulation at the
+  corner's input (extracted core) and runs the real-number model with parameters from block
+  simulations at the same corner.
+- model sweeps: the real-number model over load, input and 1 ms records
+  (scripts/model_sweeps.py, ``make model-sweeps`` at commit 1c67c61), with the parameters of the
+  model bench at each corner.
+- flow: ``make flow`` at commit a22a34b.
+
+The corners are tt (27 C, vddl 1.8 V), ss_hot (85 C, 1.71 V), ss_cold (-40 C, 1.71 V) and
+ff_cold (-40 C, 1.89 V), with high and low resistor and capacitor corners at ss and ff. Where a
+bench runs at 3.0 and 3.6 V, both inputs are counted in the minimum and maximum.
+
+Pins
+----
+
+========  =========  ========================  ===================================================
+pin       direction  level                     function
+========  =========  ========================  ===================================================
+vin       supply     3.0 to 3.6 V              power stage and gate drivers
+vout      output     1.35 V, 0 to 1 mA         regulated core rail
+vss       ground     0 V
+vddl      supply     1.71 to 1.89 V            comparators, phase generator, level-shifter
+                                               inputs, trim logic
+clk       input      vddl logic                20 MHz; decisions on the rising edge, stop low
+en        input      vddl logic                high: regulating; low: every switch off
+vref      input      0.9 V                     comparator reference, decoupled on chip (80 pF)
+trim_ref  input      1.35 V during trim        divider input while sel_ref is high
+sel_ref   input      vddl logic                high: the divider reads trim_ref
+t4..t0    input      vddl logic                divider code; a higher code raises the output
+decision  output     vddl logic                latched comparator result, high while vout is low
+========  =========  ========================  ===================================================
+
+The trim logic (autreg_trim) drives en, sel_ref and t4..t0 from its own ports: clk, rst_n
+(asynchronous, active low), start (a rising edge starts a search), load with code_in[4:0] (load
+a stored code), decision, and the outputs trim[4:0], busy and done.
+
+Operating conditions
+--------------------
+
+=================================  ==================================================
+condition                          range
+=================================  ==================================================
+input vin                          3.0 to 3.6 V at the package pin
+logic supply vddl                  1.71 to 1.89 V
+temperature                        -40 to 85 C
+clock                              20 MHz, 1 ns edges, from a sky130_fd_sc_hd__buf_2
+reference vref                     0.9 V through up to 10 kohm
+load                               0 to 1 mA, steps with 10 ns edges
+vin source (as simulated)          0.1 ohm and 2 nH, with 1 uF (10 mohm) on the source side
+vddl source (as simulated)         1 ohm and 1 nH
+trim                               27 C, vin 3.3 V, trim_ref 1.35 V through up to 100 ohm
+=================================  ==================================================
+
+Electrical characteristics
+--------------------------
+
+"typ" is the tt corner at 3.3 V where a run exists there, otherwise the tt runs at 3.0 and
+3.6 V. Loads are 0.1 to 1 mA and inputs 3.0 and 3.6 V at every corner unless the condition says
+otherwise.
+
+=================================  ==================  =======  ===============  =======  =====  ==========================
+parameter                          condition           min      typ              max      unit   source
+=================================  ==================  =======  ===============  =======  =====  ==========================
+output valley after trim           all corners         1.340    1.340 to 1.358   1.363    V      CI run (typ: model bench)
+output valley with mismatch        tt, -40 and 85 C,   1.337                     1.371    V      CI run
+                                   32 samples
+ripple                             0.1 to 1 mA         25.6     60.2 (1 mA)      94.6     mVpp   CI run
+efficiency at 1 mA                 both supplies       67.9     71.5             72.2     %      CI run (typ: model bench)
+efficiency at 1 mA, 3.0 V          tt, stretch goal             70.1                      %      CI run
+                                   75%, missed
+undershoot, 0.1 to 1 mA step       10 ns edge          5.2      5.2 to 17.3      21.5     mV     CI run
+start-up to a 1.32 V valley        1 mA from enable    0.43     0.53 to 0.83     0.96     us     CI run
+peak input current at start-up     1 mA from enable    35.3     41.0 to 59.2     69.9     mA     CI run (regulation)
+no-load power, both supplies       tt, 3.3 V                    32.2                      uW     CI run
+pulse rate at 1 mA                 3.0 and 3.6 V       3.33     5.93 (3.3 V)     13.3     MHz    CI run (typ: model bench)
+logic supply power at 1 mA         vddl                11.1     13.4 to 25.8     30.2     uW     CI run (regulation)
+divider current at 1.35 V          from vout           8.4      9.6              11.2     uA     model bench
+trim step at the output            adjacent codes      4.52                      4.57     mV     CI run
+threshold at code 0                                    1.288    1.296            1.300    V      CI run (trim)
+threshold at code 31                                   1.416    1.425            1.429    V      CI run (trim)
+trim span beyond the untrimmed     3 sigma, 30 samples 36.7                               mV     CI run
+error
+output current at 1.32 V           from 3.0 V          1.96     2.08                      mA     CI run (power_stage)
+vout with en low, supplies in      either order                 0.121            0.152    mV     CI run (supply_order)
+either order
+=================================  ==================  =======  ===============  =======  =====  ==========================
+
+Not characterised: the current drawn with en low, the output noise (ngspice devices are silent
+in transient), the rejection of vin ripple, and operation with the clock stopped high.
+
+Efficiency
+----------
+
+The efficiency at 1 mA, counting both supplies, is 67.9% at ff_cold and 3.6 V, the lowest
+corner, and 72.2% at ss_cold and 3.0 V (CI run). At 3.6 V about 410 uW are the ratio loss of
+regulating 1.35 V below half the input, the largest term at every corner. At 3.0 V the drivers'
+charge of about 3.1 pF times vin per pulse is the largest, and the pulse rate sets the order of
+the corners. The loss budget at each corner is in the design notes.
+
+.. image:: model_efficiency.png
+
+Efficiency against load and input comes from the real-number model, which agrees with the
+transistors at 1 mA within 0.44 points at every corner:
+
+=======  =====  ===================  ===================  ==========================  ========
+corner   input  model (%)            transistors (%)      pulses model / circuit      code
+                                                          (MHz)
+=======  =====  ===================  ===================  ==========================  ========
+tt       3.3 V  71.60                71.53                5.93 / 5.93                 17
+ss_hot   3.0 V  70.36                69.92                12.00 / 12.26               16
+ss_cold  3.0 V  72.18                72.19                10.91 / 10.67               16
+ff_cold  3.6 V  67.73                67.86                4.35 / 4.29                 19
+=======  =====  ===================  ===================  ==========================  ========
+
+.. include:: model_tables.rst
+
+The tables mark with "(miss)" each point that misses a limit of the specification. The
+efficiency limit of 62% holds at 1 mA only: at 0.1 mA the model gives 58.3 to 65.8%, because the
+logic and divider power (25 to 46 uW) does not scale with the load.
+
+Ripple and load step
+--------------------
+
+Ripple grows with the input, since each pulse moves the charge of (vin - 2 vout) on the flying
+capacitor: about 28 mVpp at 3.0 V, 60 mVpp at 3.3 V and 94 mVpp at 3.6 V at every corner (CI
+run). The output valley stays within 1.340 to 1.363 V across load, input and corner. A step
+from 0.1 to 1 mA with a 10 ns edge takes the output at most 21.5 mV below the valley before it,
+because the comparator acts within one clock.
+
+.. image:: model_ripple.png
+
+The 1 ms record is from the model at tt and 3.3 V, with the load stepped between 0.1 and 1 mA
+every 100 us. Its largest ripple, 60.0 mVpp, is that of the transistors at the same point
+(60.2 mVpp, CI run). At constant 1 mA the model's ripple reads 7 to 24% below the transistors'
+(model bench), since it has no package or wiring in the phase loops. Its undershoot is the worst
+of ten steps in each record, 13.2 to 21.9 mV, while the transistors' single step gives 5.2 to
+21.5 mV depending on where in the pulse pattern it lands.
+
+Start-up and recovery
+---------------------
+
+From en rising with a 1 mA load the output valley reaches 1.32 V within 0.96 us at every corner
+(CI run). While the output is below about 1.27 V, a second comparator on the divider holds the
+main part of S3 off, so that the flying capacitor's bottom plate stays above -0.3 V (at least
+-0.251 V from enable, -0.260 V through a stopped clock, a 14 mA overload and en pulsed low). The
+limit is released within 0.75 us of enable.
+
+Trim procedure
+--------------
+
+Trim runs once at test, at 27 C and 3.3 V with trim_ref at 1.35 V:
+
+1. Hold rst_n low for at least one clock edge, then release it. en and sel_ref are low, trim is 16.
+2. Raise start. The falling clock edge that sees it raise sel_ref, lower en and set trim to 16.
+3. Each of the five bits takes two clock periods: the trial code settles for 75 ns, the
+   comparator decides at the next rising edge, and the logic keeps or clears the bit at the
+   falling edge that follows. The code kept is the highest whose threshold is at or below
+   trim_ref.
+4. Ten periods after start (500 ns at 20 MHz) the logic adds four codes (saturating at 31),
+   lowers sel_ref, raises en and done. The converter is then regulating.
+5. Read trim[4:0] and store it. At power-up, loading it through load and code_in gives the same
+   trim with nothing added, and en rises at the same falling edge.
+
+The step between codes is 4.52 to 4.57 mV at the output and codes 0 to 31 span 1.288 to 1.429 V
+of output threshold, which covers the untrimmed error by 36.7 mV at three sigma. The search's
+logic passes its own bench around the model (5,756 checks, no failure), no output is unknown
+after reset, and the logic is placed and routed by the OpenROAD flow scripts with no violation
+and 12.19 ns of setup and 0.20 ns of hold slack at the slow and fast corners with a 5% derate
+(flow).
+
+Area
+----
+
+The drawn core (power stage, gate driver, phase generator and their routes) is 300.5 by
+375.2 um, 112,740 um2 (signoff's LVS area). The comparators, divider, output capacitor and trim
+logic are not drawn. Their area is estimated from the devices: the output capacitor is
+1,250,000 um2 of MIM, the two comparators' vref decoupling 40,032 um2 of MIM, the divider about
+5,000 um2 (251 poly units and 97 transistors) and the comparators' devices about 1,000 um2, and the routed trim logic is 3,697 um2
+(a 60.8 um square, flow). With 4% for the MIM arrays' spacing the whole macro is about 1.46 mm2,
+of which the output capacitor is almost 90%.
+
+Integration notes
+-----------------
+
+vin has no decoupling on chip beyond the stage itself. Each phase-1 interval draws a current
+pulse of a few nanoseconds, so with the simulated 0.1 ohm and 2 nH to a 1 uF board capacitor the
+die's vin swings from 2.79 to 3.13 V at tt and 3.0 V and from 3.15 to 3.84 V at ff_cold and 3.6 V
+(regulation bench at 1 mA, whole sign-off run of commit 9e83ea1, whose circuit differs from
+today's only in the recovery bench). The specification's input range is taken at the package pin.
+The switches and drivers are 5 V devices, so the overshoot is safe, but the board capacitor must
+sit next to the pin and the package inductance should not exceed 2 nH.
+
+vin and vddl may come up in either order. With en low, vout stays within 0.152 mV of 0 V while
+they do, with trim_ref low or at 1.35 V, because the divider's select switches and the drivers
+are held off until vddl is valid.
+
+The clock must stop low. A clock held high keeps phase 1 on after the last decision of the
+coarse comparator, which no longer protects the bottom plate.
+
+The comparator's reference input is fed through a copy of the divider's tap source, so that the
+kick of each decision is common to both inputs. The tap must be wired only to the comparator,
+with about 5 fF of wire, as the replica assumes.

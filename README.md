@@ -45,7 +45,8 @@ clock must stop low: a clock held high keeps phase 1 on past the last coarse dec
 | divider | circuits/divider.spice | input select (thick-oxide nmos on vin, off without vddl), res_high_po string with the coarse tap, 32-way tap selector | no |
 | output_cap | circuits/output_cap.spice | 2.5 nF of cap_mim_m3_1 (typed out by scripts/gen_output_cap.py) | no |
 | autreg | circuits/autreg.spice | top level, connects the blocks only | no |
-| autreg_trim | rtl/autreg_trim.sv | trim search, run offset of four codes, load port for a stored code | logic |
+| autreg_trim | rtl/autreg_trim.sv, flow/ | trim search, run offset of four codes, load port for a stored code; placed and routed by the OpenROAD flow scripts on sky130_fd_sc_hd | logic |
+| autreg_model | model/autreg_model.sv | real-number model, one event a clock edge, parameters from block simulations (benches/model.py) | model |
 
 ## Ports
 
@@ -94,6 +95,10 @@ of each transistor merged back into one device by scripts/merge_fingers.py, whic
 simulation time; the comparators, divider and output capacitor stay schematic.
 
 ## Results
+
+The datasheet, doc/datasheet.rst, gives the electrical characteristics at every corner, the
+efficiency against load and input, ripple records, the trim procedure and the areas, each figure
+with the run that made it. The tables below are the sign-off figures in full.
 
 The figures come from transistor-level simulation with the PDK's models at the corners of
 signoff/autreg.limits.toml. "Extracted" means the whole converter with the drawn core as
@@ -181,8 +186,13 @@ core before sign-off. Other targets:
     make layout               # build/layout/CELL.gds from layout/CELL.tcl, and the core's merged extraction
     make crossings            # the crossings of the specification's ranges, once outside CI
     make doc/core_layout.png  # the picture of the core, with KLayout's Python module
+    make model-sweeps         # model bench at each corner, then the model over load, input and 1 ms records (doc/model_*)
+    make model-test           # the real-number model's own known answers in Icarus
+    make logic                # the trim logic's bench around the model and its reset test
+    make flow                 # the trim logic through the OpenROAD flow scripts, into build/flow
 
 Tools used: ngspice 45 with XSPICE d_cosim, Icarus Verilog, Magic with the PDK's magicrc,
-Python 3, GNU make, and `signoff`, the project's sign-off command, which must be on PATH and
+OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME (with its Yosys and KLayout), Python 3, GNU
+make, and `signoff`, the project's sign-off command, which must be on PATH and
 runs KLayout and Netgen for DRC and LVS. Only a run whose last line is SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
