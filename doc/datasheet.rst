@@ -17,12 +17,12 @@ of each figure is named in the tables:
 - CI run: the whole sign-off run (``signoff run signoff/autreg.toml`` and the other
   configurations) of the clean-clone ``.ci/run`` of commit 8c7dfae, extracted core. The circuits
   and these benches have not changed since.
-- model bench: ``signoff sim signoff/autreg.toml model --corner C`` at commit 1c67c61, run by
+- model bench: ``signoff sim signoff/autreg.toml model --corner C`` at commit 5c8d2e2, run by
   ``make model-sweeps``. It simulates the whole circuit at 1 mA from near regulation at the
   corner's input (extracted core) and runs the real-number model with parameters from block
   simulations at the same corner.
 - model sweeps: the real-number model over load, input and 1 ms records
-  (scripts/model_sweeps.py, ``make model-sweeps`` at commit 1c67c61), with the parameters of the
+  (scripts/model_sweeps.py, ``make model-sweeps`` at commit 5c8d2e2), with the parameters of the
   model bench at each corner.
 - flow: ``make flow`` at commit a22a34b.
 
@@ -78,32 +78,143 @@ Electrical characteristics
 3.6 V. Loads are 0.1 to 1 mA and inputs 3.0 and 3.6 V at every corner unless the condition says
 otherwise.
 
-=================================  ==================  =======  ===============  =======  =====  ==========================
-parameter                          condition           min      typ              max      unit   source
-=================================  ==================  =======  ===============  =======  =====  ==========================
-output valley after trim           all corners         1.340    1.340 to 1.358   1.363    V      CI run (typ: model bench)
-output valley with mismatch        tt, -40 and 85 C,   1.337                     1.371    V      CI run
-                                   32 samples
-ripple                             0.1 to 1 mA         25.6     60.2 (1 mA)      94.6     mVpp   CI run
-efficiency at 1 mA                 both supplies       67.9     71.5             72.2     %      CI run (typ: model bench)
-efficiency at 1 mA, 3.0 V          tt, stretch goal             70.1                      %      CI run
-                                   75%, missed
-undershoot, 0.1 to 1 mA step       10 ns edge          5.2      5.2 to 17.3      21.5     mV     CI run
-start-up to a 1.32 V valley        1 mA from enable    0.43     0.53 to 0.83     0.96     us     CI run
-peak input current at start-up     1 mA from enable    35.3     41.0 to 59.2     69.9     mA     CI run (regulation)
-no-load power, both supplies       tt, 3.3 V                    32.2                      uW     CI run
-pulse rate at 1 mA                 3.0 and 3.6 V       3.33     5.93 (3.3 V)     13.3     MHz    CI run (typ: model bench)
-logic supply power at 1 mA         vddl                11.1     13.4 to 25.8     30.2     uW     CI run (regulation)
-divider current at 1.35 V          from vout           8.4      9.6              11.2     uA     model bench
-trim step at the output            adjacent codes      4.52                      4.57     mV     CI run
-threshold at code 0                                    1.288    1.296            1.300    V      CI run (trim)
-threshold at code 31                                   1.416    1.425            1.429    V      CI run (trim)
-trim span beyond the untrimmed     3 sigma, 30 samples 36.7                               mV     CI run
-error
-output current at 1.32 V           from 3.0 V          1.96     2.08                      mA     CI run (power_stage)
-vout with en low, supplies in      either order                 0.121            0.152    mV     CI run (supply_order)
-either order
-=================================  ==================  =======  ===============  =======  =====  ==========================
+.. list-table::
+   :header-rows: 1
+   :widths: 26 20 8 14 8 6 18
+
+   * - parameter
+     - condition
+     - min
+     - typ
+     - max
+     - unit
+     - source
+   * - output valley after trim
+     - 0.1 to 1 mA, all corners
+     - 1.340
+     - 1.340 to 1.358
+     - 1.363
+     - V
+     - CI run (typ: model bench)
+   * - output valley with mismatch
+     - tt, -40 and 85 C, 32 samples
+     - 1.337
+     -
+     - 1.371
+     - V
+     - CI run
+   * - ripple
+     - 0.1 to 1 mA
+     - 25.6
+     - 60.2 (1 mA)
+     - 94.6
+     - mVpp
+     - CI run
+   * - efficiency at 1 mA
+     - both supplies
+     - 67.9
+     - 71.5
+     - 72.2
+     - %
+     - CI run (typ: model bench)
+   * - efficiency at 1 mA, 3.0 V
+     - tt, stretch goal of 75% missed
+     -
+     - 70.1
+     -
+     - %
+     - CI run
+   * - undershoot, 0.1 to 1 mA step
+     - 10 ns edge
+     - 5.2
+     - 5.2 to 17.3
+     - 21.5
+     - mV
+     - CI run
+   * - start-up to a 1.32 V valley
+     - 1 mA from enable
+     - 0.43
+     - 0.53 to 0.83
+     - 0.96
+     - us
+     - CI run
+   * - peak input current at start-up
+     - 1 mA from enable
+     - 35.3
+     - 41.0 to 59.2
+     - 69.9
+     - mA
+     - CI run (regulation)
+   * - no-load power, both supplies
+     - tt, 3.3 V
+     -
+     - 32.2
+     -
+     - uW
+     - CI run
+   * - pulse rate at 1 mA
+     - 3.0 and 3.6 V
+     - 3.33
+     - 5.93 (3.3 V)
+     - 13.3
+     - MHz
+     - CI run (typ: model bench)
+   * - logic supply power at 1 mA
+     - vddl
+     - 11.1
+     - 13.4 to 25.8
+     - 30.2
+     - uW
+     - CI run (regulation)
+   * - divider current at 1.35 V
+     - from vout
+     - 8.4
+     - 9.6
+     - 11.2
+     - uA
+     - model bench
+   * - trim step at the output
+     - adjacent codes
+     - 4.52
+     -
+     - 4.57
+     - mV
+     - CI run
+   * - threshold at code 0
+     -
+     - 1.288
+     - 1.296
+     - 1.300
+     - V
+     - CI run (trim)
+   * - threshold at code 31
+     -
+     - 1.416
+     - 1.425
+     - 1.429
+     - V
+     - CI run (trim)
+   * - trim span beyond the untrimmed error
+     - 3 sigma, 30 samples
+     - 36.7
+     -
+     -
+     - mV
+     - CI run
+   * - output current at 1.32 V
+     - from 3.0 V
+     - 1.96
+     - 2.08
+     -
+     - mA
+     - CI run (power_stage)
+   * - vout with en low, supplies in either order
+     -
+     -
+     - 0.121
+     - 0.152
+     - mV
+     - CI run (supply_order)
 
 Not characterised: the current drawn with en low, the output noise (ngspice devices are silent
 in transient), the rejection of vin ripple, and operation with the clock stopped high.
@@ -204,9 +315,9 @@ Integration notes
 
 vin has no decoupling on chip beyond the stage itself. Each phase-1 interval draws a current
 pulse of a few nanoseconds, so with the simulated 0.1 ohm and 2 nH to a 1 uF board capacitor the
-die's vin swings from 2.79 to 3.13 V at tt and 3.0 V and from 3.15 to 3.84 V at ff_cold and 3.6 V
-(regulation bench at 1 mA, whole sign-off run of commit 9e83ea1, whose circuit differs from
-today's only in the recovery bench). The specification's input range is taken at the package pin.
+die's vin swings at 1 mA from 2.90 to 3.14 V at ss_cold and 3.0 V, from 3.15 to 3.46 V at tt and
+3.3 V, and from 3.32 to 3.84 V at ff_cold and 3.6 V (model bench, whole circuit between its
+first and last steady pulse). The specification's input range is taken at the package pin.
 The switches and drivers are 5 V devices, so the overshoot is safe, but the board capacitor must
 sit next to the pin and the package inductance should not exceed 2 nH.
 

@@ -26,7 +26,10 @@ The poly string alone gives 1.27 ns, and the rest comes from the two selector ra
 their junctions. An earlier selector that left every idle group connected gave 8.1 ns; opening
 only the selected group brought it down. The settling error 75 ns after an 8-code step is still
 far below 1 mV (trim bench), so trim is not affected, but the tap lag at 1 mA is about 1.8 mV at
-the output instead of the 1 mV booked in the valley budget. The budget item stays open.
+the output instead of the 1 mV booked in the valley budget. The pick decoders were later removed,
+so the idle groups' nodes load the string again, and the trim bench reads 7.05 ns at ss_cold
+(whole sign-off run of commit 8c7dfae), a lag of about 3 mV at 1 mA. Every valley row is met with
+it. The budget item stays open in signoff/pending with these three figures.
 
 Second transient loses the trim logic
 -------------------------------------
@@ -244,15 +247,15 @@ the rising edge and longer ones on the decay, the two disagree by several percen
 of a short deck at ff_cold and 3.6 V (2.5 us from near regulation, 1 mA, schematic with the
 narrower switches) gave these efficiencies:
 
-======================================  =====================  ==========================
-simulator options                       trapezoid on samples   integrator in the deck
-======================================  =====================  ==========================
-reltol 3e-3, xmu 0.3 (project)          63.60%                 67.58%
-reltol 1e-3, xmu 0.3                    64.56%                 67.58%
-reltol 3e-3, xmu 0.5 (undamped)         67.58%                 67.58%
-reltol 3e-3, gear                       68.87%                 67.58%
+======================================  ==============================  ==========================
+simulator options                       trapezoid on samples            integrator in the deck
+======================================  ==============================  ==========================
+reltol 3e-3, xmu 0.3 (project)          63.60%                          67.58%
+reltol 1e-3, xmu 0.3                    64.56%                          67.58%
+reltol 3e-3, xmu 0.5 (undamped)         67.58%                          67.58%
+reltol 3e-3, gear                       68.87%                          67.58%
 reltol 3e-4, xmu 0.45                   did not finish in 60 minutes
-======================================  =====================  ==========================
+======================================  ==============================  ==========================
 
 The charge that the integrator counts agrees with the output: twice the stage's charge per pulse
 less the plates' share equals the charge delivered to vout, while the trapezoid figure left 9% of
@@ -347,13 +350,13 @@ netlists, which carry no junction areas and no wiring. With four delay cells in 
 line, the longest dead time at the switch gates was 3.25 ns at ss_hot (row at most 3 ns) and the
 decision-to-phase-1 delay of the phase generator 2.71 ns (row at most 2 ns). Attempts:
 
-=====================================  ==========================  ============================
-non-overlap line                       decision to phase 1, ss_hot  dead times, all corners
-=====================================  ==========================  ============================
-2 x dlygate4sd3 + 2 x dlygate4sd1      2.71 ns                      1.80 to 3.25 ns
-2 x dlygate4sd3 + 1 x dlygate4sd1      2.35 ns                      1.65 to 2.90 ns
-2 x dlygate4sd3                        2.00 ns                      1.47 to 2.55 ns
-=====================================  ==========================  ============================
+=====================================  ============================  ============================
+non-overlap line                       decision to phase 1, ss_hot   dead times, all corners
+=====================================  ============================  ============================
+2 x dlygate4sd3 + 2 x dlygate4sd1      2.71 ns                        1.80 to 3.25 ns
+2 x dlygate4sd3 + 1 x dlygate4sd1      2.35 ns                        1.65 to 2.90 ns
+2 x dlygate4sd3                        2.00 ns                        1.47 to 2.55 ns
+=====================================  ============================  ============================
 
 The third meets both rows, the delay row by 3 ps at ss_hot (`signoff run` of
 ``signoff/phase_gen.toml`` and ``signoff/core.toml``, extracted).
@@ -582,3 +585,96 @@ The worst setup path runs from the start input, with its 10 ns budget, to the do
 The worst hold path is sel_ref's own feedback at the fast corner, which repair left alone because
 it was above the 0.2 ns margin when the tree was built. The whole run, DRC included, took 63 s of
 wall time on two cores.
+
+Real-number model
+-----------------
+
+model/autreg_model.sv acts once at each clock edge. At a rising edge the comparator decides on
+vout ratio(code) + offset < vref. On a pulse, phase 2 runs on for t_cmp, the switches are all
+off for t_dead, the plates are lifted and phase 1 runs for T/2 - t_cmp - t_dead. At the falling
+edge the switches are off for t_dead again, and phase 2 runs until the next pulse. Each phase
+settles exactly for a loop of resistance R and the flying capacitor in series with the output
+capacitor, with the load drawn at the same time, so the charge is
+Cs (delta0 - delta_inf)(1 - exp(-t / R Cs)) + delta_inf t / R, where delta_inf = I R Cs / C_out is
+the small loop voltage that the load leaves. The peak of vout in a phase is found where the loop
+current falls to the load current.
+
+Every term of the loss budget above has its own parameter, from a block simulation at the
+corner through the same netlists and simulator options as sign-off:
+
+=====================  ==============================================================================
+parameters             block simulation in benches/model.py
+=====================  ==============================================================================
+r_s1 to r_s4           operating points of the extracted core with the pulse input held high (phase 1)
+                       or low (phase 2) and each plate forced 0.1 V from the rail its switch joins it to
+c_fly, c_top,          admittance at 20 MHz with en low: both plates together, then the top plate
+c_bottom, c_out        alone, and the output capacitor
+offset, ratio_code0,   the main comparator fed from vout through the divider at code 16, its output
+ratio_step, r_divider  threshold found by 11 bisections; operating points at codes 0 and 31
+t_cmp, t_dead          the core with the comparator's pulse timing at 1 mV of overdrive: phase 1 runs
+                       while S1 and S2 are both past half swing, phase 2 while S3 and S4 are
+c_gate, i_quiescent,   the same run, 8 clocks with a pulse and 8 without: drivers' charge from vin
+e_pulse, e_clock       per pulse, vin current when idle, vddl energy per pulse and per clock, and both
+                       comparators' energy per clock at either decision
+=====================  ==============================================================================
+
+The ratio loss needs no parameter: it follows from the charge that phase 1 takes from vin. The
+bench then runs the whole circuit at 1 mA from 1.36 V, after the same trim search as the
+regulation bench, and takes its efficiency from the first to the last pulse between 0.8 and
+2.4 us. The model runs 2,000 clocks to settle and 8,000 to measure, with the code that the search
+found. Model bench at commit 5c8d2e2 (``make model-sweeps``), extracted core:
+
+=======  =====  =========  =============  ===========  ============  ============
+corner   input  model (%)  circuit (%)    error (pt)   pulses model  pulses
+                                                       (MHz)         circuit (MHz)
+=======  =====  =========  =============  ===========  ============  ============
+tt       3.3 V  71.60      71.53          0.08         5.93          5.93
+ss_hot   3.0 V  70.36      69.92          0.44         12.00         12.26
+ss_cold  3.0 V  72.18      72.19          0.01         10.91         10.67
+ff_cold  3.6 V  67.73      67.86          0.13         4.35          4.29
+=======  =====  =========  =============  ===========  ============  ============
+
+The parameters at tt are 21.2, 14.5, 21.2 and 9.2 ohm for S1 to S4, 154.2 pF of flying
+capacitor, 0.50 and 1.60 pF on the top and bottom plates, 2.51 nF of output capacitor, 3.21 pF
+times vin of drivers' charge per pulse, 1.48 pJ per pulse and 0.38 pJ per clock from vddl,
+2.21 ns of dead time and 0.86 ns of decision time, 1.1 mV of offset and 141 kohm of divider.
+The bench takes 2 to 3 minutes a corner on one thread. The model leaves out the coarse
+comparator's phase-2 limit, so it says nothing about start-up from 0 V or cb, and it sees vin
+as an ideal source, so its ripple at 1 mA reads 7 to 24% below the circuit's.
+
+Two faults of the bench were found on the way. The comparator's first block deck drove the tap
+from a 30 kohm resistor. Without the string's capacitance the kick of each decision pulled the
+tap 190 mV down against 100 mV on the replica side, so every decision came out "output low" and
+the bisection ran to the end of its range. The deck now feeds the comparator through the divider
+itself. The model's runner read its outputs in the same time step as the clock edge that changes
+them, and Icarus ran the reader first, so the pulse and valley columns of its records lagged by
+one edge. It now reads each edge 1 ns after it.
+
+The planted circuit fault divider_segments_halved gives each trim segment of the divider two
+units instead of four. On a patched copy at tt the model bench read ratio_step as -0.00381
+against -0.00202, and the trim bench's step as 9.68 mV against the 6 mV row trim_step, which
+the fault entry names (``signoff sim`` runs of the model and trim benches on the patched copy).
+
+Model sweeps
+------------
+
+``make model-sweeps`` runs the model bench at the four corners and then the model alone over
+load (0.1 to 1 mA at 3.0, 3.3 and 3.6 V), input (3.0 to 3.6 V at 1 mA) and 1 ms records with the
+load stepped between 0.1 and 1 mA every 100 us. scripts/model_sweeps.py writes
+doc/model_efficiency.png, doc/model_ripple.png and doc/model_tables.rst, marking each point that
+misses a limit of the specification. The run at commit 5c8d2e2 made 184 model runs in about a
+minute after the four bench runs, and no point at 1 mA missed a limit. At 0.1 mA the model gives
+58.3 to 65.8%, where the specification sets no efficiency limit.
+
+vin at the die
+--------------
+
+The converter has no vin decoupling of its own, and each phase-1 interval draws its charge
+through the package. With the benches' 0.1 ohm and 2 nH to a 1 uF board capacitor the die's vin
+swung from 2.79 to 3.13 V at tt and 3.0 V and from 3.15 to 3.84 V at ff_cold and 3.6 V
+(regulation bench, whole sign-off run of commit 9e83ea1). The model bench prints the swing
+over its steady window at 1 mA: 2.90 to 3.14 V at ss_cold and 3.0 V, 3.15 to 3.46 V at tt and
+3.3 V, 3.32 to 3.84 V at ff_cold and 3.6 V (commit 5c8d2e2). Every row is met with that swing,
+and the switches and drivers are 5 V devices. The swing was carried in signoff/pending as an
+open item until the datasheet's integration notes gave the board capacitor and package
+inductance that it assumes.

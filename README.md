@@ -139,7 +139,17 @@ Other figures, extracted core, from the same clean-clone run unless the row says
 | tap error 75 ns after an 8-code step | 0.0012 mV (ss_cold, the largest) |
 | vout with en low, supplies in either order, trim_ref low or at 1.35 V | 0.152 mV peak (ff_cold, the largest) |
 | die vin swing at 1 mA | 2.79 to 3.13 V at tt and 3.0 V, 3.15 to 3.84 V at ff_cold and 3.6 V |
-| planted faults | swapped_comparator_inputs caught by function_tt; s2_gate_on_s4_channel caught by the core's LVS |
+| planted faults | swapped_comparator_inputs caught by function_tt; s2_gate_on_s4_channel caught by the core's LVS; sar_slip and divider_segments_halved, added later, are in the next table |
+
+The model, the trim logic's bench and its flow, which came after that run:
+
+| figure | value | run |
+|---|---|---|
+| model efficiency at 1 mA against the circuit's, at the corner's input | 0.08 (tt), 0.44 (ss_hot), 0.01 (ss_cold), 0.13 (ff_cold) points | model bench at commit 5c8d2e2, extracted core |
+| logic bench failures, unknown outputs after reset | 0 of 5,756 checks, 0 of 11 bits | logic bench at commit e4a3d93 |
+| flow violations, worst setup and hold slack (slow and fast, 5% derate) | 0, 12.19 ns, 0.20 ns | `make flow` at commit a22a34b |
+| planted fault sar_slip (the next trial code built from trim, not the resolved code) | 447 failures, caught by logic_bench | logic bench on a patched copy |
+| planted fault divider_segments_halved (two units in each trim segment) | trim step 9.68 mV, caught by trim_step; the model's ratio_step -0.00381 against -0.00202 | trim and model benches at tt on a patched copy |
 
 The drawn cells' own rows, on their extractions, from the same run:
 
