@@ -424,19 +424,19 @@ ratio loss is that charge at vin less the delivered energy, the price of regulat
 vin/2. The stage loss is the rest of the stage's input (plate and junction charge). The terms
 add up to the simulated efficiency. Clean-clone run of commit 221c31c, extracted core:
 
-=============  =====  ======  =====  ========  ===========  =====  =====  ======  =======  =====  =========  =========
-corner, vin    eff.   pulses  stage  transfer  driver       ratio  stage  driver  divider  logic  logic per  logic per
-               (%)    (MHz)   (pC)   (pC)      (pC, pF)     (uW)   (uW)   (uW)    (uW)     (uW)   clock (pJ) pulse (pJ)
-=============  =====  ======  =====  ========  ===========  =====  =====  ======  =======  =====  =========  =========
-tt, 3.0 V      70.1   12.00   43.8   42.1      9.36, 3.12   142    63     337     13       26     0.35       1.56
-tt, 3.6 V      68.9   4.00    130.8  128.7     11.99, 3.33  414    31     172     14       13     0.35       1.63
-ss_hot, 3.0 V  70.1   12.00   43.8   42.0      9.34, 3.11   140    64     336     12       29     0.60       1.41
-ss_hot, 3.6 V  69.1   3.64    142.6  140.4     12.01, 3.33  416    28     157     12       17     0.59       1.46
-ss_cold, 3.0   72.2   10.77   48.6   46.8      9.13, 3.04   141    56     295     12       21     0.32       1.39
-ss_cold, 3.6   69.8   3.33    148.0  146.3     11.82, 3.28  397    20     142     13       11     0.32       1.42
-ff_cold, 3.0   68.5   13.33   39.6   37.9      9.41, 3.14   137    68     376     15       30     0.37       1.71
-ff_cold, 3.6   67.9   4.29    119.5  117.5     12.11, 3.36  410    30     186     16       15     0.36       1.78
-=============  =====  ======  =====  ========  ===========  =====  =====  ======  =======  =====  =========  =========
+=============  =====  ======  =====  ========  ===========  =====  =====  ======  =======  =====  ==========  =========
+corner, vin    eff.   pulses  stage  transfer  driver       ratio  stage  driver  divider  logic  logic per   logic per
+               (%)    (MHz)   (pC)   (pC)      (pC, pF)     (uW)   (uW)   (uW)    (uW)     (uW)   clock (pJ)  pulse (pJ)
+=============  =====  ======  =====  ========  ===========  =====  =====  ======  =======  =====  ==========  =========
+tt, 3.0 V      70.1   12.00   43.8   42.1      9.36, 3.12   142    63     337     13       26     0.35        1.56
+tt, 3.6 V      68.9   4.00    130.8  128.7     11.99, 3.33  414    31     172     14       13     0.35        1.63
+ss_hot, 3.0 V  70.1   12.00   43.8   42.0      9.34, 3.11   140    64     336     12       29     0.60        1.41
+ss_hot, 3.6 V  69.1   3.64    142.6  140.4     12.01, 3.33  416    28     157     12       17     0.59        1.46
+ss_cold, 3.0   72.2   10.77   48.6   46.8      9.13, 3.04   141    56     295     12       21     0.32        1.39
+ss_cold, 3.6   69.8   3.33    148.0  146.3     11.82, 3.28  397    20     142     13       11     0.32        1.42
+ff_cold, 3.0   68.5   13.33   39.6   37.9      9.41, 3.14   137    68     376     15       30     0.37        1.71
+ff_cold, 3.6   67.9   4.29    119.5  117.5     12.11, 3.36  410    30     186     16       15     0.36        1.78
+=============  =====  ======  =====  ========  ===========  =====  =====  ======  =======  =====  ==========  =========
 
 At 3.6 V the ratio loss, about 410 uW, is the largest term at every corner. ff_cold is the least
 efficient corner at 3.6 V because it pulses most often there (4.29 MHz, against 3.33 to 4.00): its
