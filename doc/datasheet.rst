@@ -15,16 +15,16 @@ models, with the power stage, gate driver and phase generator as drawn and extra
 of each figure is named in the tables:
 
 - CI run: the whole sign-off run (``signoff run signoff/autreg.toml`` and the other
-  configurations) of the clean-clone ``.ci/run`` of commit 8c7dfae, extracted core. The circuits
-  and these benches have not changed since.
-- model bench: ``signoff sim signoff/autreg.toml model --corner C`` at commit 5c8d2e2, run by
-  ``make model-sweeps``. It simulates the whole circuit at 1 mA from near regulation at the
-  corner's input (extracted core) and runs the real-number model with parameters from block
-  simulations at the same corner.
+  configurations) of the clean-clone ``.ci/run`` of commit 4977a43, extracted core. Every figure
+  that the run of commit 8c7dfae also had came out the same.
+- model bench: the bench ``model`` of signoff/autreg.toml at each corner. It simulates the whole
+  circuit at 1 mA from near regulation at the corner's input (extracted core) and runs the
+  real-number model with parameters from block simulations at the same corner. The CI run and
+  ``make model-sweeps`` at commit 5c8d2e2 printed the same figures.
 - model sweeps: the real-number model over load, input and 1 ms records
   (scripts/model_sweeps.py, ``make model-sweeps`` at commit 5c8d2e2), with the parameters of the
   model bench at each corner.
-- flow: ``make flow`` at commit a22a34b.
+- flow: the bench ``flow`` of the CI run, which runs the OpenROAD flow scripts on the trim logic.
 
 The corners are tt (27 C, vddl 1.8 V), ss_hot (85 C, 1.71 V), ss_cold (-40 C, 1.71 V) and
 ff_cold (-40 C, 1.89 V), with high and low resistor and capacitor corners at ss and ff. Where a
@@ -295,9 +295,9 @@ Trim runs once at test, at 27 C and 3.3 V with trim_ref at 1.35 V:
 The step between codes is 4.52 to 4.57 mV at the output and codes 0 to 31 span 1.288 to 1.429 V
 of output threshold, which covers the untrimmed error by 36.7 mV at three sigma. The search's
 logic passes its own bench around the model (5,756 checks, no failure), no output is unknown
-after reset, and the logic is placed and routed by the OpenROAD flow scripts with no violation
-and 12.19 ns of setup and 0.20 ns of hold slack at the slow and fast corners with a 5% derate
-(flow).
+after reset (CI run), and the logic is placed and routed by the OpenROAD flow scripts with no
+violation and 12.19 ns of setup and 0.20 ns of hold slack at the slow and fast corners with a 5%
+derate (flow).
 
 Area
 ----

@@ -678,3 +678,16 @@ over its steady window at 1 mA: 2.90 to 3.14 V at ss_cold and 3.0 V, 3.15 to 3.4
 and the switches and drivers are 5 V devices. The swing was carried in signoff/pending as an
 open item until the datasheet's integration notes gave the board capacitor and package
 inductance that it assumes.
+
+CI time with the model, logic and flow benches
+----------------------------------------------
+
+The clean-clone ``.ci/run`` of commit 4977a43 passed in 41 min 45 s on 8 cores, against 24 min
+24 s for commit 8c7dfae. signoff/autreg.toml took 2,364 s, 170 s of them the three planted
+faults. The runs of the benches that both commits had took 1.5 times as long on the same
+circuits and gave the same figures (regulation 8,809 against 5,714 CPU seconds, recovery 2,557
+against 1,546, no_load 704 against 498), so the machine ran slower that time. The new benches
+cost 932 CPU seconds for the model bench at four corners, 85 s for the flow on two cores and 1 s
+for the logic bench, and the two new faults about 400 CPU seconds. The whole configuration is
+16,570 CPU seconds, so its wall time cannot fall under about 35 minutes on 8 cores at that speed
+whatever the order of the benches; at the speed of the earlier run it would be about 28 minutes.

@@ -104,9 +104,10 @@ The figures come from transistor-level simulation with the PDK's models at the c
 signoff/autreg.limits.toml. "Extracted" means the whole converter with the drawn core as
 extracted by Magic (capacitance only, fingers merged) and the comparators, divider and output
 capacitor as schematics; these are the figures that sign-off judges, from the clean-clone
-`.ci/run` of commit 8c7dfae (whole sign-off run, SIGNOFF OPEN, every row that is not pending
-met; the runs of commits 221c31c and 758bd3d gave the same table but for the recovery rows, whose
-events were since lengthened). "Schematic" means the same benches with every block as its schematic, from
+`.ci/run` of commit 4977a43 (whole sign-off run, SIGNOFF PASS for signoff/autreg.toml, every row
+met but the stretch row efficiency_3v0_tt, which gates nothing). The run of commit 8c7dfae gave exactly the same figures for every row that both had, and
+those of commits 221c31c and 758bd3d the same but for the recovery rows, whose events were since
+lengthened. "Schematic" means the same benches with every block as its schematic, from
 `signoff sim signoff/autreg.toml regulation recovery function no_load --schematic --samples 0` at
 commit 8d38edd, whose recovery events were the earlier, shorter ones. The drawn blocks' schematics carry no wiring capacitance since they were drawn, so
 cb has no load beyond its devices there and dips further than on the extraction. Each cell gives
@@ -138,18 +139,18 @@ Other figures, extracted core, from the same clean-clone run unless the row says
 | trim span margin, 3 sigma of 30 samples | 36.7 mV |
 | tap error 75 ns after an 8-code step | 0.0012 mV (ss_cold, the largest) |
 | vout with en low, supplies in either order, trim_ref low or at 1.35 V | 0.152 mV peak (ff_cold, the largest) |
-| die vin swing at 1 mA | 2.79 to 3.13 V at tt and 3.0 V, 3.15 to 3.84 V at ff_cold and 3.6 V |
+| die vin swing at 1 mA, model bench's steady window | 2.90 to 3.14 V at ss_cold and 3.0 V, 3.15 to 3.46 V at tt and 3.3 V, 3.32 to 3.84 V at ff_cold and 3.6 V |
 | planted faults | swapped_comparator_inputs caught by function_tt; s2_gate_on_s4_channel caught by the core's LVS; sar_slip and divider_segments_halved, added later, are in the next table |
 
-The model, the trim logic's bench and its flow, which came after that run:
+The model, the trim logic's bench and its flow, from the same run:
 
-| figure | value | run |
-|---|---|---|
-| model efficiency at 1 mA against the circuit's, at the corner's input | 0.08 (tt), 0.44 (ss_hot), 0.01 (ss_cold), 0.13 (ff_cold) points | model bench at commit 5c8d2e2, extracted core |
-| logic bench failures, unknown outputs after reset | 0 of 5,756 checks, 0 of 11 bits | logic bench at commit e4a3d93 |
-| flow violations, worst setup and hold slack (slow and fast, 5% derate) | 0, 12.19 ns, 0.20 ns | `make flow` at commit a22a34b |
-| planted fault sar_slip (the next trial code built from trim, not the resolved code) | 447 failures, caught by logic_bench | logic bench on a patched copy |
-| planted fault divider_segments_halved (two units in each trim segment) | trim step 9.68 mV, caught by trim_step; the model's ratio_step -0.00381 against -0.00202 | trim and model benches at tt on a patched copy |
+| figure | value |
+|---|---|
+| model efficiency at 1 mA against the circuit's, at the corner's input | 0.08 (tt), 0.44 (ss_hot), 0.01 (ss_cold), 0.13 (ff_cold) points |
+| logic bench failures, unknown outputs after reset | 0, 0 (5,756 checks and 11 output bits in the logic bench run of commit e4a3d93) |
+| flow violations, worst setup and hold slack (slow and fast, 5% derate) | 0, 12.19 ns, 0.20 ns |
+| planted fault sar_slip (the next trial code built from trim, not the resolved code) | 447 failures, caught by logic_bench |
+| planted fault divider_segments_halved (two units in each trim segment) | trim step 9.64 to 9.69 mV, caught by trim_step; the model's ratio_step read -0.00381 against -0.00202 in a model bench run at tt on a patched copy |
 
 The drawn cells' own rows, on their extractions, from the same run:
 
@@ -177,10 +178,14 @@ in doc/design_review.rst. What is not met or not built stands in signoff/pending
 The plot is of the tt, 3.6 V regulation run of the clean-clone run of commit 221c31c (extracted
 core), drawn by scripts/plot_regulation.py.
 
-The clean-clone `.ci/run` took 24 min 24 s on 8 cores (commit 8c7dfae): 1,361 s for
-signoff/autreg.toml, of which 32 s were the planted fault's run, 38 s for core, 30 s for
-power_stage and 7 s each for gate_driver and phase_gen. The runs of commits 221c31c and 758bd3d
-took 26 min 1 s and 26 min 33 s. `.ci/run` prints the wall time of each configuration.
+The clean-clone `.ci/run` of commit 4977a43 took 41 min 45 s on 8 cores: 2,364 s for
+signoff/autreg.toml (170 s of it the three planted faults), 58 s for core, 34 s for power_stage
+and 10 to 11 s each for gate_driver and phase_gen. That is over the 30-minute aim and under the
+60-minute limit. The benches that the run of commit 8c7dfae also had took 1.5 times its CPU time
+(regulation 8,809 against 5,714 s, recovery 2,557 against 1,546 s) on the same circuits, so the
+machine ran slower; the model, logic and flow benches and the two new faults add about
+1,200 CPU seconds, about 2.5 minutes on 8 cores. The run of commit 8c7dfae took 24 min 24 s.
+`.ci/run` prints the wall time of each configuration.
 
 ## Setting up and running
 
@@ -205,4 +210,5 @@ Tools used: ngspice 45 with XSPICE d_cosim, Icarus Verilog, Magic with the PDK's
 OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME (with its Yosys and KLayout), Python 3, GNU
 make, and `signoff`, the project's sign-off command, which must be on PATH and
 runs KLayout and Netgen for DRC and LVS. Only a run whose last line is SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
+off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason;
+signoff/gate_driver.toml is OPEN on its switched charge, and the other four configurations pass.
