@@ -170,6 +170,9 @@ module autreg_trim_tb;
         check_outputs(1'b1, 1'b0, code, 1'b0, 1'b1, {name, ", held"});
     endtask
 
+    // failure times in whole nanoseconds, not the 1 ps precision
+    initial $timeformat(-9, 0, "", 0);
+
     initial begin : watchdog
         #2ms;
         failed++;
