@@ -304,11 +304,12 @@ Area
 
 The drawn core (power stage, gate driver, phase generator and their routes) is 300.5 by
 375.2 um, 112,740 um2 (signoff's LVS area). The comparators, divider, output capacitor and trim
-logic are not drawn. Their area is estimated from the devices: the output capacitor is
-1,250,000 um2 of MIM, the two comparators' vref decoupling 40,032 um2 of MIM, the divider about
-5,000 um2 (251 poly units and 97 transistors) and the comparators' devices about 1,000 um2, and the routed trim logic is 3,697 um2
-(a 60.8 um square, flow). With 4% for the MIM arrays' spacing the whole macro is about 1.46 mm2,
-of which the output capacitor is almost 90%.
+logic are not drawn, so the macro's area is an estimate. The MIM areas are summed from the
+netlists: 1,250,000 um2 for the output capacitor and 40,032 um2 for the two comparators' vref
+decoupling. The routed trim logic is 3,697 um2 (a 60.8 um square, flow). The divider (251 poly
+units and 97 transistors) and the comparators' other devices get a hand allowance of 6,000 um2,
+which no layout has checked, and the MIM arrays 4% for their spacing. That gives about
+1.46 mm2, of which the output capacitor is almost 90%.
 
 Integration notes
 -----------------

@@ -691,3 +691,18 @@ cost 932 CPU seconds for the model bench at four corners, 85 s for the flow on t
 for the logic bench, and the two new faults about 400 CPU seconds. The whole configuration is
 16,570 CPU seconds, so its wall time cannot fall under about 35 minutes on 8 cores at that speed
 whatever the order of the benches; at the speed of the earlier run it would be about 28 minutes.
+
+Smaller faults in the new benches
+---------------------------------
+
+- The comparator deck first read its delay as the second rising crossing of pulse and clock from
+  time 0, which gave 51 ns: the clock's first edge was counted where the pulse's was not. Both
+  crossings are now taken after 55 ns.
+- A vector made by ``let`` in an ngspice control block is lost when the next ``tran`` opens a new
+  plot, so the threshold and the tap ratio are kept in shell variables between analyses.
+- The parameter reader used ``continue``, which the Icarus 12 at /usr/bin rejects; the Icarus 13
+  first on PATH accepted it. The loop is now written without it, and both versions compile the
+  model.
+- The trim logic's own testbench printed failure times with ``%0t`` under a 1 ps precision,
+  labelled as nanoseconds, so every time read 1,000 times too large. It now sets
+  ``$timeformat`` to whole nanoseconds.
