@@ -8,7 +8,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all demo test unit-test rtl-test model-test generated check-generated signoff pending clean layout crossings flow model-sweeps
+.PHONY: all demo test unit-test rtl-test model-test generated check-generated signoff pending clean layout crossings flow model-sweeps core-rc
 
 all: $(VENV)/done build/cosim/autreg_trim.vvp
 
@@ -76,6 +76,10 @@ model-sweeps: all layout
 	  $(SIGNOFF) sim signoff/autreg.toml model --corner $$corner -j 1 --out build/model/$$corner > build/model_$$corner.log 2>&1 & \
 	done; wait
 	$(PYTHON) scripts/model_sweeps.py build/model doc
+
+# the core bench once on a resistance and capacitance extraction of the core, outside CI
+core-rc: all layout
+	-$(SIGNOFF) run signoff/rc/core.toml -j $(JOBS)
 
 # the trim logic through the kit's OpenROAD flow; every run starts afresh in build/flow
 flow:

@@ -42,7 +42,8 @@ PLAN = {
 
 MODEL_SOURCES = ["model/autreg_model.sv", "model/autreg_model_params.sv", "model/autreg_model_run.sv"]
 MODEL_FIGURES = ("model_efficiency_pct", "model_vout_mean_v", "model_valley_min_v", "model_valley_max_v",
-                 "model_ripple_max_mv", "model_pulse_rate_mhz", "model_input_uw", "model_logic_uw")
+                 "model_ripple_max_mv", "model_pulse_rate_mhz", "model_input_uw", "model_logic_uw",
+                 "model_trim_step_mv")
 
 
 class BenchError(Exception):
@@ -424,6 +425,7 @@ def main():
         print(f"transistor_{name} = {circuit['transistor_' + name]:.5g}")
     print(f"transistor_vin_min_v = {circuit['transistor_vin_min_v']:.4f}")
     print(f"transistor_vin_max_v = {circuit['transistor_vin_max_v']:.4f}")
+    print(f"model_trim_step_mv = {model['model_trim_step_mv']:.5g}")
     print(f"trim_code = {code}")
     units = {"r_": (1, "ohm"), "c_": (1e12, "pf"), "e_": (1e12, "pj"), "t_": (1e9, "ns"), "i_": (1e6, "ua")}
     for name, value in params.items():

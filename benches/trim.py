@@ -21,6 +21,7 @@ THRESHOLD_CODE = 14
 SETTLE_FROM, SETTLE_TO = 12, 20
 BISECTIONS = 9
 SEARCH_LOW, SEARCH_HIGH = 1.29, 1.43
+COARSE_LOW, COARSE_HIGH = 1.15, 1.35
 SAME_SAMPLE_MV = 0.2
 DRIVES = ("en", "sel_ref", "t4", "t3", "t2", "t1", "t0")
 
@@ -131,23 +132,11 @@ def measure_deck(vddl, vdd, parts):
     lines += [f"alter vdrive_t{bit} dc={level(THRESHOLD_CODE, bit, vddl):g}" for bit in (4, 3, 2, 1, 0)]
     # tap time constant at code 14 with the clock low
     lines += time_constant_lines("vout_source", "tap")
-    # shell variables, since a vector made by let is lost when tran opens a new plot
-    bisection = f"""set low = {SEARCH_LOW}
-set high = {SEARCH_HIGH}
-repeat {BISECTIONS}
-  let middle = ($low + $high) / 2
-  set middle_value = "$&middle"
-  alter vout_source dc = $middle_value
-  tran 0.2n 120n 0 1n
-  meas tran seen find v(decision) at=115n
-  if seen gt {half}
-    set low = "$middle_value"
-  else
-    set high = "$middle_value"
-  end
-end
-let threshold_at_code = ($low + $high) / 2
-print threshold_at_code
+    # the main comparator decides at the rising edge at 110 ns, the coarse one at the falling
+    # edge at 85 ns and holds its result through the next precharge
+    bisection = "\n".join([bisection_lines("decision", "115n", SEARCH_LOW, SEARCH_HIGH, "threshold_at_code", half),
+                           bisection_lines("coarse", "105n", COARSE_LOW, COARSE_HIGH, "coarse_threshold_v", half)])
+    bisection += f"""
 alter vout_source dc = {TARGET}
 tran 0.2n 1700n 0 1n
 meas tran up_tap find v(tap) at=759.5n
@@ -155,13 +144,35 @@ meas tran up_final find v(tap) at=1159.5n
 meas tran down_tap find v(tap) at=1259.5n
 meas tran down_final find v(tap) at=1659.5n"""
     return circuit(vddl, header, netlist, without_logic(logic, vddl), search=False, vdd=vdd) + f"""
-.save v(tap) v(vout) v(decision) v(t4)
+.save v(tap) v(vout) v(decision) v(coarse) v(t4)
 .control
 {chr(10).join(lines)}
 {bisection}
 .endc
 .end
 """
+
+
+def bisection_lines(node, at, low, high, name, half):
+    """Control lines that bisect the output level at which node, high while the output is low,
+    turns, and print it as name. Shell variables carry the bounds, since a vector made by let is
+    lost when tran opens a new plot."""
+    return f"""set low = {low}
+set high = {high}
+repeat {BISECTIONS}
+  let middle = ($low + $high) / 2
+  set middle_value = "$&middle"
+  alter vout_source dc = $middle_value
+  tran 0.2n 120n 0 1n
+  meas tran seen find v({node}) at={at}
+  if seen gt {half}
+    set low = "$middle_value"
+  else
+    set high = "$middle_value"
+  end
+end
+let {name} = ($low + $high) / 2
+print {name}"""
 
 
 def time_constant_lines(source, node):
@@ -184,6 +195,7 @@ def figures(found, vddl):
     try:
         ratio = [found[f"tap_{code}"] / found[f"top_{code}"] for code in range(CODES)]
         threshold_at_code = found["threshold_at_code"]
+        coarse = found["coarse_threshold_v"]
         taps = {name: found[name] for name in ("up_tap", "up_final", "down_tap", "down_final")}
         trimmed = int(round(found["found"]))
         found["tap_time_constant_ns"]
@@ -199,6 +211,8 @@ def figures(found, vddl):
         raise SystemExit("trim: the divider ratio does not fall with every code step")
     if not SEARCH_LOW + 0.001 < threshold_at_code < SEARCH_HIGH - 0.001:
         raise SystemExit(f"trim: the threshold at code {THRESHOLD_CODE} lies at the end of the search range")
+    if not COARSE_LOW + 0.001 < coarse < COARSE_HIGH - 0.001:
+        raise SystemExit("trim: the coarse threshold lies at the end of its search range")
 
     compared = threshold_at_code * ratio[THRESHOLD_CODE]
     threshold = [compared / value for value in ratio]
@@ -213,6 +227,7 @@ def figures(found, vddl):
         "threshold_31_v": threshold[-1],
         "span_margin_mv": 1e3 * min(TARGET - threshold[0], threshold[CODES - 1 - RUN_OFFSET] - TARGET),
         "comparator_offset_mv": 1e3 * (compared - 0.9),
+        "coarse_threshold_v": coarse,
         "tap_time_constant_ns": found["tap_time_constant_ns"],
         "tap_error_mv": 1e3 * max(abs(taps["up_tap"] - taps["up_final"]) / ratio[SETTLE_TO],
                                   abs(taps["down_tap"] - taps["down_final"]) / ratio[SETTLE_FROM]),

@@ -61,6 +61,22 @@ module autreg_model #(
         return ratio_code0 + code * ratio_step;
     endfunction
 
+    // output level at which the comparator turns at a code
+    function automatic real threshold(input logic [4:0] code);
+        return (vref - offset) / ratio(code);
+    endfunction
+
+    // largest rise of that level from one code to the next
+    function automatic real trim_step();
+        real step, largest;
+        largest = threshold(5'd1) - threshold(5'd0);
+        for (int code = 1; code < 31; code++) begin
+            step = threshold(code + 1) - threshold(code);
+            largest = (step > largest) ? step : largest;
+        end
+        return largest;
+    endfunction
+
     // output load, with the divider on vout outside trim
     function automatic real output_drain();
         return i_load + (sel_ref ? 0.0 : vout / r_divider);

@@ -130,6 +130,9 @@ module autreg_model_run;
         $display("model_pulse_rate_mhz = %.4f", (pulses - start_pulses) / (cycles * PERIOD) / 1e6);
         $display("model_input_uw = %.3f", 1e6 * (e_vin - start_vin) / (cycles * PERIOD));
         $display("model_logic_uw = %.3f", 1e6 * (e_vddl - start_vddl) / (cycles * PERIOD));
+        if (!(model.trim_step() > 0.0))
+            $fatal(1, "model run: the threshold does not rise with the code");
+        $display("model_trim_step_mv = %.4f", 1e3 * model.trim_step());
         if (trace != 0)
             $fclose(trace);
         $finish;

@@ -15,6 +15,7 @@ def log_values(offset=0.0, lsb=0.0041, bottom=1.2935, up=(0.6000, 0.6001), down=
         found[f"top_{code}"] = 1.35
         found[f"tap_{code}"] = 1.35 * (0.9 + offset) / threshold
     found["threshold_at_code"] = bottom + lsb * trim.THRESHOLD_CODE
+    found["coarse_threshold_v"] = 1.2712
     found["initial_tap"] = found["tap_0"]
     found["up_tap"], found["up_final"] = up
     found["down_tap"], found["down_final"] = down
@@ -30,6 +31,7 @@ def test_known_answer():
     assert result["threshold_31_v"] == pytest.approx(1.2935 + 31 * 0.0041, abs=1e-5)
     assert result["span_margin_mv"] == pytest.approx(1e3 * (1.2935 + 27 * 0.0041 - 1.35), abs=0.01)
     assert result["comparator_offset_mv"] == pytest.approx(0, abs=0.01)
+    assert result["coarse_threshold_v"] == pytest.approx(1.2712, abs=1e-6)
     assert result["tap_error_mv"] == pytest.approx(0.1 * 1.2935 / 0.9 * ((1.2935 + 20 * 0.0041) / 1.2935), rel=1e-3)
 
 
@@ -59,12 +61,40 @@ def run_time_constant(ohms, farads, tmp_path):
     return trim.values(done.stdout)["tap_time_constant_ns"]
 
 
+def run_bisection(sense, tmp_path):
+    """A node that is high while vout is below 1.2345 V (or above it, with sense -1), read as the
+    coarse comparator's output."""
+    level = "(v(vout) < 1.2345 ? 1.8 : 0)" if sense > 0 else "(v(vout) > 1.2345 ? 1.8 : 0)"
+    deck = "\n".join(["* bisection", "vout_source vout 0 dc 1.35", f"bcoarse coarse 0 v={level}", "rload coarse 0 1k",
+                      ".control", trim.bisection_lines("coarse", "105n", trim.COARSE_LOW, trim.COARSE_HIGH,
+                                                       "coarse_threshold_v", 0.9), ".endc", ".end", ""])
+    (tmp_path / "bisection.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "bisection.sp"], cwd=tmp_path, capture_output=True, text=True)
+    return trim.values(done.stdout)["coarse_threshold_v"]
+
+
+def test_coarse_bisection_known_answer(tmp_path):
+    resolution = (trim.COARSE_HIGH - trim.COARSE_LOW) / 2 ** trim.BISECTIONS
+    assert run_bisection(1, tmp_path) == pytest.approx(1.2345, abs=resolution)
+
+
+def test_coarse_of_wrong_sense_fails(tmp_path):
+    values = log_values()
+    values["coarse_threshold_v"] = run_bisection(-1, tmp_path)
+    with pytest.raises(SystemExit):
+        trim.figures(values, 1.8)
+
+
 def test_time_constant_known_answer(tmp_path):
     assert run_time_constant(1e3, 2e-12, tmp_path) == pytest.approx(2.0, rel=0.02)
     assert run_time_constant(2e3, 2e-12, tmp_path) == pytest.approx(4.0, rel=0.02)
 
 
 def test_missing_or_garbled_fails():
+    values = log_values()
+    del values["coarse_threshold_v"]
+    with pytest.raises(SystemExit):
+        trim.figures(values, 1.8)
     values = log_values()
     del values["tap_time_constant_ns"]
     with pytest.raises(SystemExit):

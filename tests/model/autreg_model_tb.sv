@@ -189,6 +189,14 @@ module autreg_model_tb;
         trim = 5'd21;
         cycles(1);
         check(decision === 1'b1, "the next code raises the threshold");
+
+        // trim step: the largest threshold rise lies between codes 30 and 31
+        check_close(dut.threshold(5'd20), expected, 1e-9, "threshold at code 20");
+        check_close(dut.trim_step(), 0.89 / (0.6857 - 31 * 0.00203) - 0.89 / (0.6857 - 30 * 0.00203), 1e-6,
+                    "largest trim step, codes 30 to 31");
+        ratio_step = 0.00203;
+        check(dut.trim_step() < 0.0, "a ratio rising with the code gives no positive step");
+        ratio_step = -0.00203;
         offset = 0.0;
 
         // plates and gate: each pulse draws c_gate vin^2 and the plates' charge from vin
