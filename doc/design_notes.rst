@@ -487,7 +487,8 @@ Logic bench
 The logic bench runs the trim logic against the real-number model in Icarus. The trim logic's
 en, sel_ref and trim drive the model, and the model's decision is fed back to the trim logic on a
 20 MHz clock. The model reads its block parameters from tests/cases/model_params_tt.txt, which
-holds typical-corner figures for tests only, and the testbench drives the comparator offset
+holds typed-in test values of the size of the model bench's typical-corner figures (no run
+wrote them), and the testbench drives the comparator offset
 itself so that it can be swept. The expected code is found in the testbench by a scan over all 32
 codes for the highest one at which trim_ref times the model's divider ratio, plus the offset,
 reaches vref (0 if none does). It does not depend on the successive-approximation logic.

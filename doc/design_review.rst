@@ -28,7 +28,10 @@ First review
      - The string carries 8 to 12 uA (about 135 kohm), has no capacitive divider, and the tap
        time constant is held under 2.5 ns at ss_cold. The trim logic holds every trial code for
        two clocks.
-     - ``trim.tap_error_mv`` at every corner, own row ``tap_settling`` (at most 1 mV)
+     - open: ``tap_time_constant`` in ``signoff/pending``, 7.05 ns at ss_cold and 1.71 V against
+       2.5 ns (trim bench, schematic). ``trim.tap_error_mv`` at every corner with its own row
+       ``tap_settling`` (at most 1 mV) shows that trim reads a settled tap, but the tap lags a
+       1 mA discharge by about 3 mV against the 1 mV booked.
    * - R2
      - From enable at 3.6 V and ff_cold the first phase-2 intervals drive cb toward -2.5 V, and
        the S2 and S4 drains clamp it near -0.8 V with peaks near 200 mA.
@@ -94,7 +97,8 @@ First review
      - The reference talk prints the duty-cycle factor of the output resistance inverted.
      - minor
      - The plan and the model use the corrected form.
-     - open: the model is not built yet
+     - ``make model-test`` (tests/model/autreg_model_tb.sv), which checks the duty-cycle form
+       with unequal phases and loops against the model's output resistance (M2)
    * - R11
      - The first pulses after enable peak near 200 mA at ff_cold.
      - minor
