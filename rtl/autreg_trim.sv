@@ -3,6 +3,7 @@
 module autreg_trim (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       ready,
     input  logic       start,
     input  logic       load,
     input  logic [4:0] code_in,
@@ -22,6 +23,10 @@ module autreg_trim (
     logic       start_previous;
     logic [4:0] resolved;
     logic [5:0] raised;
+    logic       reset_n;
+
+    // a low ready (vddl not yet valid) resets exactly as rst_n does
+    assign reset_n = rst_n & ready;
 
     // a high decision means the threshold at this code is above trim_ref
     assign resolved = decision ? (trim & ~trial_bit) : trim;
@@ -30,8 +35,8 @@ module autreg_trim (
     // Every register changes on the falling edge. The comparator decides on
     // the rising edge, so its latched result is read half a period later and
     // a new trial code gets 75 ns of settling before the decision on it.
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(negedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             en <= 1'b0;
             sel_ref <= 1'b0;
             trim <= RESET_CODE;

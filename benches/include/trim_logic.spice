@@ -17,13 +17,17 @@ rtrim_code2 trim_code2 vss 100meg
 rtrim_code1 trim_code1 vss 100meg
 rtrim_code0 trim_code0 vss 100meg
 
-atrim_inputs [clk trim_rst_n trim_start trim_load trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 decision]
-+ [trim_logic_clk trim_logic_rst_n trim_logic_start trim_logic_load trim_logic_code4 trim_logic_code3
-+ trim_logic_code2 trim_logic_code1 trim_logic_code0 trim_logic_decision] trim_logic_input
+* ready is driven by the converter's vddl-good pin and read high in a bench without the gate driver
+rtrim_ready ready vddl 100meg
+
+atrim_inputs [clk trim_rst_n ready trim_start trim_load trim_code4 trim_code3 trim_code2 trim_code1 trim_code0
++ decision]
++ [trim_logic_clk trim_logic_rst_n trim_logic_ready trim_logic_start trim_logic_load trim_logic_code4
++ trim_logic_code3 trim_logic_code2 trim_logic_code1 trim_logic_code0 trim_logic_decision] trim_logic_input
 
 * pins map to the wrapper's vectors most significant bit first
-atrim_logic [trim_logic_clk trim_logic_rst_n trim_logic_start trim_logic_load trim_logic_code4 trim_logic_code3
-+ trim_logic_code2 trim_logic_code1 trim_logic_code0 trim_logic_decision]
+atrim_logic [trim_logic_clk trim_logic_rst_n trim_logic_ready trim_logic_start trim_logic_load trim_logic_code4
++ trim_logic_code3 trim_logic_code2 trim_logic_code1 trim_logic_code0 trim_logic_decision]
 + [trim_logic_en trim_logic_sel_ref trim_logic_t4 trim_logic_t3 trim_logic_t2 trim_logic_t1 trim_logic_t0
 + trim_logic_busy trim_logic_done] trim_logic_cosim
 

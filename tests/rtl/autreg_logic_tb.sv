@@ -25,6 +25,7 @@ module autreg_logic_tb;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
+    logic       vddl_ready = 1'b1;
     logic       start = 1'b0;
     logic       load = 1'b0;
     logic [4:0] code_in = 5'd0;
@@ -58,10 +59,13 @@ module autreg_logic_tb;
     real above [3] = '{1.6, 2.0, 3.3};
     int  reset_clocks [4] = '{1, 4, 7, 9};
     int  reset_codes [4] = '{13, 6, 22, 30};
+    int  ready_clocks [3] = '{2, 5, 8};
+    int  ready_codes [3] = '{19, 3, 27};
 
     autreg_trim dut (
         .clk(clk),
         .rst_n(rst_n),
+        .ready(vddl_ready),
         .start(start),
         .load(load),
         .code_in(code_in),
@@ -259,6 +263,39 @@ module autreg_logic_tb;
         search(reference, expected, {name, ", new search"});
     endtask
 
+    // Ready low between clock edges, held over falling edges, and raised in the low half of
+    // the clock. The outputs are checked after every falling edge until the next search or load.
+    task automatic drop_ready(input string name);
+        #7 vddl_ready = 1'b0;
+        #1 check_reset_values({name, ", ready low"});
+        repeat (3) begin
+            @(negedge clk);
+            #1 check_reset_values({name, ", ready low over a falling edge"});
+        end
+        #(HALF_PERIOD / 2) vddl_ready = 1'b1;
+        repeat (6) begin
+            @(negedge clk);
+            #1 check_reset_values({name, ", idle after ready rises"});
+        end
+    endtask
+
+    task automatic ready_during_search(input int clocks_in, input real reference,
+                                       input int expected, input string name);
+        trim_ref = reference;
+        pulse_start();
+        repeat (clocks_in) @(posedge clk);
+        check(busy === 1'b1, {name, ": the search ended before ready fell"});
+        drop_ready(name);
+        search(reference, expected, {name, ", new search"});
+    endtask
+
+    task automatic ready_after_load(input logic [4:0] code, input string name);
+        load_code(code, name);
+        @(posedge clk);
+        drop_ready(name);
+        load_code(code, {name, ", loaded again"});
+    endtask
+
     initial begin : watchdog
         repeat (WATCHDOG_CLOCKS) @(posedge clk);
         $display("FAIL %0d ns: watchdog, the bench did not end within %0d clocks", $time,
@@ -333,6 +370,17 @@ module autreg_logic_tb;
                                 $sformatf("reset %0d clocks into a search for code %0d",
                                           reset_clocks[index], reset_codes[index]));
         end
+
+        // ready low in the middle of a search and after a load, then a new search or load
+        foreach (ready_codes[index]) begin
+            reference = 0.5 * (threshold(ready_codes[index], 0.0)
+                               + threshold(ready_codes[index] + 1, 0.0));
+            ready_during_search(ready_clocks[index], reference, ready_codes[index],
+                                $sformatf("ready low %0d clocks into a search for code %0d",
+                                          ready_clocks[index], ready_codes[index]));
+        end
+        ready_after_load(5'd11, "ready low after a load of code 11");
+        ready_after_load(5'd31, "ready low after a load of code 31");
 
         $display("logic bench: %0d passed, %0d failed", passed, failed);
         $finish(0);

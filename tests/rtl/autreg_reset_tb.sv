@@ -9,6 +9,7 @@ module autreg_reset_tb;
 
     logic       clk = 1'b0;
     logic       rst_n;
+    logic       vddl_ready;
     logic       start;
     logic       load;
     logic [4:0] code_in;
@@ -22,6 +23,12 @@ module autreg_reset_tb;
     logic       decision;
     logic       pulse;
 
+    logic       held_en;
+    logic       held_sel_ref;
+    logic [4:0] held_trim;
+    logic       held_busy;
+    logic       held_done;
+
     logic   ready;
     real    r_s1, r_s2, r_s3, r_s4, c_fly, c_out, c_bottom, c_top, c_gate, i_quiescent;
     real    e_clock, e_pulse, t_cmp, t_dead, offset, ratio_code0, ratio_step, r_divider;
@@ -31,6 +38,7 @@ module autreg_reset_tb;
     autreg_trim dut (
         .clk(clk),
         .rst_n(rst_n),
+        .ready(vddl_ready),
         .start(start),
         .load(load),
         .code_in(code_in),
@@ -40,6 +48,22 @@ module autreg_reset_tb;
         .trim(trim),
         .busy(busy),
         .done(done)
+    );
+
+    // a second copy held by ready alone, with rst_n unknown throughout
+    autreg_trim held_by_ready (
+        .clk(clk),
+        .rst_n(1'bx),
+        .ready(rst_n),
+        .start(start),
+        .load(load),
+        .code_in(code_in),
+        .decision(decision),
+        .en(held_en),
+        .sel_ref(held_sel_ref),
+        .trim(held_trim),
+        .busy(held_busy),
+        .done(held_done)
     );
 
     autreg_model_params params (.*);
@@ -55,10 +79,10 @@ module autreg_reset_tb;
 
     always #HALF_PERIOD clk = ~clk;
 
-    function automatic int count_unknown(input logic [10:0] value);
+    function automatic int count_unknown(input logic [19:0] value);
         int count;
         count = 0;
-        for (int index = 0; index < 11; index++)
+        for (int index = 0; index < 20; index++)
             if (value[index] !== 1'b0 && value[index] !== 1'b1)
                 count++;
         return count;
@@ -70,12 +94,14 @@ module autreg_reset_tb;
     end
 
     // Every logic input is unknown before and during the reset, and the clock runs, so
-    // the model decides on what the trim logic gives in reset. The outputs are read
-    // while reset is still asserted, after its third rising edge.
+    // the model decides on what the trim logic gives in reset. The first copy is reset by
+    // rst_n with ready unknown, the second by ready with rst_n unknown. The outputs are
+    // read while reset is still asserted, after its third rising edge.
     initial begin : stimulus
-        logic [10:0] outputs;
+        logic [19:0] outputs;
 
         rst_n = 1'bx;
+        vddl_ready = 1'bx;
         start = 1'bx;
         load = 1'bx;
         code_in = 5'bx;
@@ -84,9 +110,12 @@ module autreg_reset_tb;
 
         #5 rst_n = 1'b0;
         repeat (RESET_CLOCKS) @(posedge clk);
-        #1 outputs = {en, sel_ref, trim, busy, done, decision, pulse};
+        #1 outputs = {en, sel_ref, trim, busy, done, decision, pulse,
+                      held_en, held_sel_ref, held_trim, held_busy, held_done};
         $display("outputs after reset: en %b sel_ref %b trim %b busy %b done %b decision %b pulse %b",
                  en, sel_ref, trim, busy, done, decision, pulse);
+        $display("held by ready: en %b sel_ref %b trim %b busy %b done %b",
+                 held_en, held_sel_ref, held_trim, held_busy, held_done);
         $display("reset: %0d unknown of %0d output bits", count_unknown(outputs), $bits(outputs));
         $finish(0);
     end

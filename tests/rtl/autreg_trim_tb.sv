@@ -18,6 +18,7 @@ module autreg_trim_tb;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
+    logic       ready = 1'b1;
     logic       start = 1'b0;
     logic       load = 1'b0;
     logic [4:0] code_in = 5'd0;
@@ -38,6 +39,7 @@ module autreg_trim_tb;
     autreg_trim dut (
         .clk(clk),
         .rst_n(rst_n),
+        .ready(ready),
         .start(start),
         .load(load),
         .code_in(code_in),
@@ -50,7 +52,7 @@ module autreg_trim_tb;
     );
 
     autreg_trim_cosim cosim (
-        .digital_in({clk, rst_n, start, load, code_in, decision}),
+        .digital_in({clk, rst_n, ready, start, load, code_in, decision}),
         .digital_out(cosim_out)
     );
 
@@ -74,7 +76,7 @@ module autreg_trim_tb;
 
     // outputs move on falling edges only
     always @(en or sel_ref or trim or busy or done) begin
-        if (rst_n === 1'b1 && $time % PERIOD != 0) begin
+        if (rst_n === 1'b1 && ready === 1'b1 && $time % PERIOD != 0) begin
             failed++;
             $display("FAIL %0t ns: outputs changed away from a falling clock edge", $time);
         end
@@ -133,6 +135,26 @@ module autreg_trim_tb;
         #3 rst_n = 1'b0;
         #1 check_outputs(1'b0, 1'b0, 5'd16, 1'b0, 1'b0, "during reset");
         #4 rst_n = 1'b1;
+    endtask
+
+    // Ready is held low over three falling edges with start and load pulsed, then raised
+    // between edges, and the outputs must stay at reset until a search or a load.
+    task automatic hold_ready_low(input string name);
+        code_in = 5'd27;
+        for (int edge_count = 0; edge_count < 3; edge_count++) begin
+            @(posedge clk);
+            #5 start = 1'b1;
+            load = 1'b1;
+            @(negedge clk);
+            #1 start = 1'b0;
+            load = 1'b0;
+            check_outputs(1'b0, 1'b0, 5'd16, 1'b0, 1'b0, {name, ", held over a falling edge"});
+        end
+        #12 ready = 1'b1;
+        for (int edge_count = 0; edge_count < 12; edge_count++) begin
+            @(negedge clk);
+            #1 check_outputs(1'b0, 1'b0, 5'd16, 1'b0, 1'b0, {name, ", idle after ready rises"});
+        end
     endtask
 
     task automatic run_trim(input int offset_value, input logic [4:0] found, input string name);
@@ -271,6 +293,23 @@ module autreg_trim_tb;
         #13 rst_n = 1'b0;
         #1 check_outputs(1'b0, 1'b0, 5'd16, 1'b0, 1'b0, "reset after a trim");
         #(PERIOD) rst_n = 1'b1;
+
+        // ready low resets as rst_n does, during a trim and after a load, and start and load
+        // pulsed while it is low are ignored
+        @(posedge clk);
+        #5 start = 1'b1;
+        #(4 * PERIOD) start = 1'b0;
+        check(busy === 1'b1, "busy during the trim before ready falls");
+        #7 ready = 1'b0;
+        #1 check_outputs(1'b0, 1'b0, 5'd16, 1'b0, 1'b0, "ready low during a trim");
+        hold_ready_low("ready low during a trim");
+        run_trim(0, 5'd13, "trim after ready returns");
+
+        load_code(5'd9, "load before ready falls");
+        #13 ready = 1'b0;
+        #1 check_outputs(1'b0, 1'b0, 5'd16, 1'b0, 1'b0, "ready low after a load");
+        hold_ready_low("ready low after a load");
+        load_code(5'd9, "load after ready returns");
 
         $display("reset: %0d unknown outputs", unknown_after_reset);
         $display("logic: %0d passed, %0d failed", passed, failed);
