@@ -10,7 +10,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
 .PHONY: all demo test unit-test rtl-test model-test generated check-generated signoff pending clean layout crossings flow model-sweeps
 
-all: $(VENV)/done build/cosim/autreg_trim.vvp
+all: $(VENV)/done build/cosim/autreg_trim.vvp build/logic_netlist/autreg_trim.spice
 
 include rtl/Makefile.inc
 
@@ -76,6 +76,10 @@ model-sweeps: all layout
 	  $(SIGNOFF) sim signoff/autreg.toml model --corner $$corner -j 1 --out build/model/$$corner > build/model_$$corner.log 2>&1 & \
 	done; wait
 	$(PYTHON) scripts/model_sweeps.py build/model doc
+
+# the trim logic's gate-level netlist for the no-load bench, from the flow's own synthesis
+build/logic_netlist/autreg_trim.spice: rtl/autreg_trim.sv flow/config.mk flow/logic_netlist.sh flow/logic_netlist.tcl
+	bash flow/logic_netlist.sh $@
 
 # the trim logic through the kit's OpenROAD flow; every run starts afresh in build/flow
 flow:

@@ -16,6 +16,9 @@ module autreg_trim_tb;
     localparam int SETTLE_TIME = 60;
     localparam int RESOLVE_TIME = 2;
 
+    // the start edge, then two clocks for each of the five trials
+    localparam int SEARCH_EDGES = 11;
+
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
     logic       ready = 1'b1;
@@ -35,6 +38,7 @@ module autreg_trim_tb;
     int  passed = 0;
     int  failed = 0;
     int  unknown_after_reset = 0;
+    int  gated_edges = 0;
 
     autreg_trim dut (
         .clk(clk),
@@ -73,6 +77,9 @@ module autreg_trim_tb;
         decision = 1'bx;
         #RESOLVE_TIME decision = answer;
     end
+
+    // edges that reach the registers through the behavioural clock gate
+    always @(negedge dut.register_clock) gated_edges++;
 
     // outputs move on falling edges only
     always @(en or sel_ref or trim or busy or done) begin
@@ -157,6 +164,15 @@ module autreg_trim_tb;
         end
     endtask
 
+    task automatic count_edges(input int clocks, input int expected, input string name);
+        int edges_at_start;
+        edges_at_start = gated_edges;
+        #(clocks * PERIOD);
+        check(gated_edges - edges_at_start == expected,
+              $sformatf("%s: %0d register clock edges in %0d clocks, expected %0d", name,
+                        gated_edges - edges_at_start, clocks, expected));
+    endtask
+
     task automatic run_trim(input int offset_value, input logic [4:0] found, input string name);
         logic [4:0] final_code;
         final_code = int'(found) + 4 > 31 ? 5'd31 : found + 5'd4;
@@ -205,6 +221,7 @@ module autreg_trim_tb;
 
     initial begin : stimulus
         logic [4:0] stored;
+        int         edges_before;
 
         // reset with the clock low and no edge
         #5 rst_n = 1'b0;
@@ -310,6 +327,58 @@ module autreg_trim_tb;
         #1 check_outputs(1'b0, 1'b0, 5'd16, 1'b0, 1'b0, "ready low after a load");
         hold_ready_low("ready low after a load");
         load_code(5'd9, "load after ready returns");
+
+        // the clock stops outside a search or a load
+        pulse_reset();
+        count_edges(20, 0, "idle after reset");
+        edges_before = gated_edges;
+        run_trim(0, 5'd13, "trim with edges counted");
+        check(gated_edges - edges_before == SEARCH_EDGES,
+              $sformatf("a trim takes %0d register clock edges, expected %0d",
+                        gated_edges - edges_before, SEARCH_EDGES));
+        count_edges(20, 0, "idle after a trim");
+
+        // a load held high takes its code, stops the clock, and takes a new code_in
+        code_in = 5'd6;
+        @(posedge clk);
+        #5 load = 1'b1;
+        @(negedge clk);
+        #1 check_outputs(1'b1, 1'b0, 5'd6, 1'b0, 1'b1, "load held high, first code");
+        count_edges(20, 0, "load held high, code unchanged");
+        @(posedge clk);
+        #7 code_in = 5'd23;
+        @(negedge clk);
+        #1 check_outputs(1'b1, 1'b0, 5'd23, 1'b0, 1'b1, "load held high, new code_in");
+        count_edges(20, 0, "load held high, new code unchanged");
+        load = 1'b0;
+        count_edges(5, 0, "load released");
+
+        // start and load raised while the clock is low act at the next falling edge only
+        pulse_reset();
+        @(negedge clk);
+        #10 start = 1'b1;
+        @(posedge clk);
+        #1 check_outputs(1'b0, 1'b0, 5'd16, 1'b0, 1'b0, "start raised with the clock low, before the edge");
+        @(negedge clk);
+        #1 check_outputs(1'b0, 1'b1, 5'd16, 1'b1, 1'b0, "start raised with the clock low, after the edge");
+        start = 1'b0;
+        #(12 * PERIOD);
+        code_in = 5'd2;
+        @(negedge clk);
+        #10 load = 1'b1;
+        @(posedge clk);
+        #1 check(trim !== 5'd2, "load raised with the clock low acted before the edge");
+        @(negedge clk);
+        #1 check_outputs(1'b1, 1'b0, 5'd2, 1'b0, 1'b1, "load raised with the clock low, after the edge");
+        load = 1'b0;
+
+        // start held high after its trim, and start low again
+        @(posedge clk);
+        #5 start = 1'b1;
+        #(12 * PERIOD);
+        count_edges(20, 0, "start held high after its trim");
+        start = 1'b0;
+        count_edges(20, 1, "start low again");
 
         $display("reset: %0d unknown outputs", unknown_after_reset);
         $display("logic: %0d passed, %0d failed", passed, failed);
