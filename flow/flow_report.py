@@ -18,6 +18,9 @@ UNCONSTRAINED_NS = 1e6
 ROUTE_COUNTS = ("detailedroute__route__drc_errors", "detailedroute__antenna__violating__nets")
 FINISH_COUNTS = ("finish__timing__drv__max_slew", "finish__timing__drv__max_cap", "finish__timing__drv__max_fanout")
 
+# every register of the trim logic is clocked through the kit's one integrated clock gate
+CLOCK_GATES = "finish__design__instance__count__class:clock_gate_cell"
+
 
 class ReportError(Exception):
     pass
@@ -92,6 +95,10 @@ def figures(log_dir, report_dir):
     violations = sum(count(route, key, route_path) for key in ROUTE_COUNTS)
     violations += sum(count(finish, key, finish_path) for key in FINISH_COUNTS)
     violations += drc_items(report_dir / "6_drc.lyrdb")
+
+    gates = count(finish, CLOCK_GATES, finish_path) if CLOCK_GATES in finish else 0
+    if gates != 1:
+        raise ReportError(f"{finish_path}: the routed design holds {gates} clock gates, not one")
 
     slacks = corner_slacks(report_dir / "6_corner_slack.rpt")
     setup = min(slacks[corner, "max"] for corner in CORNERS)

@@ -23,4 +23,8 @@ LOGIC_NETLIST=$work/results/sky130hd/autreg_trim/base/1_2_yosys.v \
 LOGIC_SPICE_LIBRARY=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice \
 LOGIC_SPICE=$folder/$(basename "$output") \
   yosys -q -l "$work/write_spice.log" -c "$root/flow/logic_netlist.tcl"
-test -s "$output"
+if ! grep -q ' sky130_fd_sc_hd__dlclkp_[0-9]*$' "$output"; then
+  echo "$output holds no integrated clock gate" >&2
+  rm -f "$output"
+  exit 1
+fi

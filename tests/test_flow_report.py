@@ -14,6 +14,7 @@ CASE = ROOT / "tests" / "cases" / "flow_report"
 def copy_case(tmp_path):
     folder = tmp_path / "run"
     shutil.copytree(CASE, folder)
+    edit(folder / "logs" / "6_report.json", "{", '{\n  "finish__design__instance__count__class:clock_gate_cell": 1,', count=1)
     return folder
 
 
@@ -40,10 +41,10 @@ def set_slacks(folder, slow, fast):
     path.write_text(json.dumps(metrics))
 
 
-def edit(path, old, new):
+def edit(path, old, new, count=-1):
     text = path.read_text()
     assert old in text
-    path.write_text(text.replace(old, new))
+    path.write_text(text.replace(old, new, count))
 
 
 def test_known_answer(tmp_path):
@@ -91,6 +92,9 @@ BROKEN = {
     "negative count": lambda folder: edit(folder / "logs/6_report.json", '"finish__timing__drv__max_slew": 0', '"finish__timing__drv__max_slew": -1'),
     "truncated database": lambda folder: edit(folder / "reports/6_drc.lyrdb", "</report-database>", ""),
     "database without items": lambda folder: (folder / "reports/6_drc.lyrdb").write_text("<report-database/>\n"),
+    "no clock gate": lambda folder: edit(folder / "logs/6_report.json", '"finish__design__instance__count__class:clock_gate_cell": 1,', ""),
+    "clock gate count zero": lambda folder: edit(folder / "logs/6_report.json", "clock_gate_cell\": 1", "clock_gate_cell\": 0"),
+    "two clock gates": lambda folder: edit(folder / "logs/6_report.json", "clock_gate_cell\": 1", "clock_gate_cell\": 2"),
 }
 
 
