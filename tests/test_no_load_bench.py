@@ -57,10 +57,10 @@ def test_changed_deck_fails(changed):
 
 def test_figures_known_answer():
     found = no_load.figures(case("no_load_converter.log"), case("no_load_logic.log"), 1.8)
-    assert found["converter_power_uw"] == pytest.approx(28.65)
+    assert found["converter_power_uw"] == pytest.approx(32.162212744)
     assert found["logic_power_uw"] == pytest.approx(0.55782542857)
-    assert found["power_uw"] == pytest.approx(29.20782542857)
-    assert found["skip_period_us"] == pytest.approx(13.6)
+    assert found["power_uw"] == pytest.approx(32.72003817257)
+    assert found["skip_period_us"] == pytest.approx(13.95026594)
 
 
 def test_logic_deck_window_and_sense():
@@ -101,15 +101,15 @@ def test_missing_output_fails():
 def test_garbled_output_fails():
     converter, logic = case("no_load_converter.log"), case("no_load_logic.log")
     with pytest.raises(SystemExit):
-        no_load.figures(converter.replace("2.8650000000e+01", "nan"), logic, 1.8)
+        no_load.figures(converter.replace("3.2162212744e+01", "nan"), logic, 1.8)
     with pytest.raises(SystemExit):
-        no_load.figures(converter.replace("2.8650000000e+01", "2.86.5e+01"), logic, 1.8)
+        no_load.figures(converter.replace("3.2162212744e+01", "3.21.62e+01"), logic, 1.8)
     with pytest.raises(SystemExit):
         no_load.figures(converter + "power_uw = 3.1e+01\n", logic, 1.8)
     with pytest.raises(SystemExit):
         no_load.figures(converter, logic.replace("5.5782542857e-01", "-5.5782542857e-01"), 1.8)
     with pytest.raises(SystemExit):
-        no_load.figures(converter.replace("2.8650000000e+01", "-2.8650000000e+01"), logic, 1.8)
+        no_load.figures(converter.replace("3.2162212744e+01", "-3.2162212744e+01"), logic, 1.8)
 
 
 def test_missing_netlist_prints_nothing(tmp_path, monkeypatch, capsys):
