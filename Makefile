@@ -10,7 +10,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 
 .PHONY: all demo test unit-test rtl-test model-test generated check-generated signoff pending clean layout crossings flow model-sweeps core-rc
 
-all: $(VENV)/done build/cosim/autreg_trim.vvp
+all: $(VENV)/done build/cosim/autreg_trim.vvp build/logic_netlist/autreg_trim.spice
 
 include rtl/Makefile.inc
 
@@ -81,11 +81,15 @@ model-sweeps: all layout
 core-rc: all layout
 	-$(SIGNOFF) run signoff/rc/core.toml -j $(JOBS)
 
+# the trim logic's gate-level netlist for the no-load bench, from the flow's own synthesis
+build/logic_netlist/autreg_trim.spice: rtl/autreg_trim.sv flow/config.mk flow/logic_netlist.sh flow/logic_netlist.tcl
+	bash flow/logic_netlist.sh $@
+
 # the trim logic through the kit's OpenROAD flow; every run starts afresh in build/flow
 flow:
 	bash flow/run_flow.sh build/flow
 
-test: unit-test rtl-test model-test layout
+test: all unit-test rtl-test model-test layout
 	bash scripts/run_signoff.sh $(SIGNOFF) $(JOBS)
 
 clean:

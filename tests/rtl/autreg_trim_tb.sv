@@ -16,8 +16,12 @@ module autreg_trim_tb;
     localparam int SETTLE_TIME = 60;
     localparam int RESOLVE_TIME = 2;
 
+    // the start edge, then two clocks for each of the five trials
+    localparam int SEARCH_EDGES = 11;
+
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
+    logic       ready = 1'b1;
     logic       start = 1'b0;
     logic       load = 1'b0;
     logic [4:0] code_in = 5'd0;
@@ -34,10 +38,12 @@ module autreg_trim_tb;
     int  passed = 0;
     int  failed = 0;
     int  unknown_after_reset = 0;
+    int  gated_edges = 0;
 
     autreg_trim dut (
         .clk(clk),
         .rst_n(rst_n),
+        .ready(ready),
         .start(start),
         .load(load),
         .code_in(code_in),
@@ -50,7 +56,7 @@ module autreg_trim_tb;
     );
 
     autreg_trim_cosim cosim (
-        .digital_in({clk, rst_n, start, load, code_in, decision}),
+        .digital_in({clk, rst_n, ready, start, load, code_in, decision}),
         .digital_out(cosim_out)
     );
 
@@ -72,9 +78,12 @@ module autreg_trim_tb;
         #RESOLVE_TIME decision = answer;
     end
 
+    // edges that reach the registers through the behavioural clock gate
+    always @(negedge dut.register_clock) gated_edges++;
+
     // outputs move on falling edges only
     always @(en or sel_ref or trim or busy or done) begin
-        if (rst_n === 1'b1 && $time % PERIOD != 0) begin
+        if (rst_n === 1'b1 && ready === 1'b1 && $time % PERIOD != 0) begin
             failed++;
             $display("FAIL %0t ns: outputs changed away from a falling clock edge", $time);
         end
@@ -135,6 +144,35 @@ module autreg_trim_tb;
         #4 rst_n = 1'b1;
     endtask
 
+    // Ready is held low over three falling edges with start and load pulsed, then raised
+    // between edges, and the outputs must stay at reset until a search or a load.
+    task automatic hold_ready_low(input string name);
+        code_in = 5'd27;
+        for (int edge_count = 0; edge_count < 3; edge_count++) begin
+            @(posedge clk);
+            #5 start = 1'b1;
+            load = 1'b1;
+            @(negedge clk);
+            #1 start = 1'b0;
+            load = 1'b0;
+            check_outputs(1'b0, 1'b0, 5'd16, 1'b0, 1'b0, {name, ", held over a falling edge"});
+        end
+        #12 ready = 1'b1;
+        for (int edge_count = 0; edge_count < 12; edge_count++) begin
+            @(negedge clk);
+            #1 check_outputs(1'b0, 1'b0, 5'd16, 1'b0, 1'b0, {name, ", idle after ready rises"});
+        end
+    endtask
+
+    task automatic count_edges(input int clocks, input int expected, input string name);
+        int edges_at_start;
+        edges_at_start = gated_edges;
+        #(clocks * PERIOD);
+        check(gated_edges - edges_at_start == expected,
+              $sformatf("%s: %0d register clock edges in %0d clocks, expected %0d", name,
+                        gated_edges - edges_at_start, clocks, expected));
+    endtask
+
     task automatic run_trim(input int offset_value, input logic [4:0] found, input string name);
         logic [4:0] final_code;
         final_code = int'(found) + 4 > 31 ? 5'd31 : found + 5'd4;
@@ -183,6 +221,7 @@ module autreg_trim_tb;
 
     initial begin : stimulus
         logic [4:0] stored;
+        int         edges_before;
 
         // reset with the clock low and no edge
         #5 rst_n = 1'b0;
@@ -271,6 +310,75 @@ module autreg_trim_tb;
         #13 rst_n = 1'b0;
         #1 check_outputs(1'b0, 1'b0, 5'd16, 1'b0, 1'b0, "reset after a trim");
         #(PERIOD) rst_n = 1'b1;
+
+        // ready low resets as rst_n does, during a trim and after a load, and start and load
+        // pulsed while it is low are ignored
+        @(posedge clk);
+        #5 start = 1'b1;
+        #(4 * PERIOD) start = 1'b0;
+        check(busy === 1'b1, "busy during the trim before ready falls");
+        #7 ready = 1'b0;
+        #1 check_outputs(1'b0, 1'b0, 5'd16, 1'b0, 1'b0, "ready low during a trim");
+        hold_ready_low("ready low during a trim");
+        run_trim(0, 5'd13, "trim after ready returns");
+
+        load_code(5'd9, "load before ready falls");
+        #13 ready = 1'b0;
+        #1 check_outputs(1'b0, 1'b0, 5'd16, 1'b0, 1'b0, "ready low after a load");
+        hold_ready_low("ready low after a load");
+        load_code(5'd9, "load after ready returns");
+
+        // the clock stops outside a search or a load
+        pulse_reset();
+        count_edges(20, 0, "idle after reset");
+        edges_before = gated_edges;
+        run_trim(0, 5'd13, "trim with edges counted");
+        check(gated_edges - edges_before == SEARCH_EDGES,
+              $sformatf("a trim takes %0d register clock edges, expected %0d",
+                        gated_edges - edges_before, SEARCH_EDGES));
+        count_edges(20, 0, "idle after a trim");
+
+        // a load held high takes its code, stops the clock, and takes a new code_in
+        code_in = 5'd6;
+        @(posedge clk);
+        #5 load = 1'b1;
+        @(negedge clk);
+        #1 check_outputs(1'b1, 1'b0, 5'd6, 1'b0, 1'b1, "load held high, first code");
+        count_edges(20, 0, "load held high, code unchanged");
+        @(posedge clk);
+        #7 code_in = 5'd23;
+        @(negedge clk);
+        #1 check_outputs(1'b1, 1'b0, 5'd23, 1'b0, 1'b1, "load held high, new code_in");
+        count_edges(20, 0, "load held high, new code unchanged");
+        load = 1'b0;
+        count_edges(5, 0, "load released");
+
+        // start and load raised while the clock is low act at the next falling edge only
+        pulse_reset();
+        @(negedge clk);
+        #10 start = 1'b1;
+        @(posedge clk);
+        #1 check_outputs(1'b0, 1'b0, 5'd16, 1'b0, 1'b0, "start raised with the clock low, before the edge");
+        @(negedge clk);
+        #1 check_outputs(1'b0, 1'b1, 5'd16, 1'b1, 1'b0, "start raised with the clock low, after the edge");
+        start = 1'b0;
+        #(12 * PERIOD);
+        code_in = 5'd2;
+        @(negedge clk);
+        #10 load = 1'b1;
+        @(posedge clk);
+        #1 check(trim !== 5'd2, "load raised with the clock low acted before the edge");
+        @(negedge clk);
+        #1 check_outputs(1'b1, 1'b0, 5'd2, 1'b0, 1'b1, "load raised with the clock low, after the edge");
+        load = 1'b0;
+
+        // start held high after its trim, and start low again
+        @(posedge clk);
+        #5 start = 1'b1;
+        #(12 * PERIOD);
+        count_edges(20, 0, "start held high after its trim");
+        start = 1'b0;
+        count_edges(20, 1, "start low again");
 
         $display("reset: %0d unknown outputs", unknown_after_reset);
         $display("logic: %0d passed, %0d failed", passed, failed);
