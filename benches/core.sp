@@ -28,7 +28,7 @@ rout_source vout_source vout 0.5
 vdrive vin vin_drive 0
 bq_drive 0 q_drive i=i(vdrive)
 cq_drive q_drive 0 1
-xdut vin vin_drive vout 0 vddl en pulse coarse core
+xdut vin vin_drive vout 0 vddl en pulse coarse 0 ready core
 
 .ic v(xdut.ct)=1.35 v(xdut.cb)=0 v(q_drive)=0
 .tran 0.1n 240n 0 1n

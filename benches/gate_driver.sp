@@ -28,7 +28,7 @@ vstage vin_stage 0 {vdd}
 vout vout 0 1.35
 xstage vin_stage vout 0 g1 g2 g3 g3s g4 ct cb power_stage
 
-xdut vin_driver vddl 0 ph1 ph2 soft g1 g2 g3 g3s g4 gate_driver
+xdut vin_driver vddl 0 ph1 ph2 soft g1 g2 g3 g3s g4 ready gate_driver
 
 * charge from the driver's vin pin, integrated in the simulation: v(q) is the charge in
 * coulombs. Integrating the sampled current afterwards reads several percent off at xmu=0.3.

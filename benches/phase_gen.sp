@@ -14,7 +14,7 @@ xben en_drive 0 0 vlogic vlogic en sky130_fd_sc_hd__buf_2
 xbpulse pulse_drive 0 0 vlogic vlogic pulse sky130_fd_sc_hd__buf_2
 xbcoarse 0 0 0 vlogic vlogic coarse sky130_fd_sc_hd__buf_2
 
-xdut vddl 0 en pulse coarse ph1 ph2 soft phase_gen
+xdut vddl 0 en pulse coarse ph1 ph2 soft 0 phase_gen
 
 * gate driver inputs, as in its schematic
 xin1 ph1 vddl 0 0 vddl vddl in1_b sky130_fd_sc_hd__nand2_2

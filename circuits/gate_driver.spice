@@ -1,15 +1,23 @@
 * gate driver: level shifters and tapered drivers on vin
-.subckt gate_driver vin vddl vss ph1 ph2 soft g1 g2 g3 g3s g4
+.subckt gate_driver vin vddl vss ph1 ph2 soft g1 g2 g3 g3s g4 ready
 
 * vddl detector
-* With vin up and vddl below about 1.1 V, the level shifters have no defined input, so hold
-* forces every switch off (g1 at vin, the rest at 0). The detector pull-up has its gate on
-* vddl, which leaves it well under 1 uA once vddl is valid and costs nothing at vddl = 0.
-* long and narrow to keep the static current small
-xdetect_p detect vddl vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 ad=0.12 as=0.12 pd=1.4 ps=1.4
-* two in series to raise the trip point above one threshold
-xdetect_n1 detect vddl detect_mid vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xdetect_n2 detect_mid vddl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* A ratio of thick-oxide devices like the level shifters': pull-down from vddl against pfets
+* fully on from vin. It holds every switch off from about 1.40 V of vddl (ss_cold, 3.0 V), where
+* the shifters still keep their dead times down to 1.30 V, and tracks them with vin and process.
+* pull-up, 40 um of channel in series, under 1.4 uA from vin
+xdetect_p1 detect vss detect_a vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=14 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xdetect_p2 detect_a vss detect_p vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=6 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xdetect_p3 detect_p vss vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* pull-down, length sets the trip
+xdetect_n1 detect vddl detect_n vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xdetect_n2 detect_n vddl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4 ps=1.4
+
+* hysteresis
+* While held, the switch shorts the 6 um segment, so release needs about 55 mV more vddl. A
+* short switch keeps its gate kick off the slow detector nodes; a long one made the hold
+* oscillate at the trip.
+xhyst_switch detect_a detect_b detect_p vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * hold buffer
 * minimum, it only squares up the slow detector node
@@ -18,6 +26,14 @@ xhold_an detect_b detect vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.1
 * drives the five hold gates, 10 um in all
 xhold_bp hold detect_b vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6
 xhold_bn hold detect_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
+
+* ready onto vddl
+* Thick-oxide nfets take the vin-level signals: one passes vddl while detect_b is high, one pulls
+* down while held. The long one keeps the buffer input low when vin is missing.
+xready_pass ready_in detect_b vddl vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xready_hold ready_in hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.6 ps=2.6
+xready_bleed ready_in vddl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xready_buf ready_in vss vss vddl vddl ready sky130_fd_sc_hd__buf_2
 
 * channel inputs on vddl
 * every channel has the same nand and inverter, so the phase paths see the same delay

@@ -1,14 +1,16 @@
 * phase generator: gated phase request, non-overlapping phases, phase-2 drive limit
-.subckt phase_gen vddl vss en pulse coarse ph1 ph2 soft
+.subckt phase_gen vddl vss en pulse coarse ph1 ph2 soft sel_ref
 
 * inputs
 xpulse_inv pulse vss vss vddl vddl pulse_b sky130_fd_sc_hd__inv_1
 xen_inv en vss vss vddl vddl en_b sky130_fd_sc_hd__inv_1
+* phase 1 also blocked while the divider reads trim_ref; on the static en side, off the pulse path
+xblock1 sel_ref en vss vss vddl vddl block1 sky130_fd_sc_hd__nand2b_1
 
 * non-overlap
 * Pulse goes straight into the phase 2 gate, because ph2 falling starts every pulse and
 * sets the delay from decision to phase 1.
-xgate1 pulse_b late2 en_b vss vss vddl vddl n1 sky130_fd_sc_hd__nor3_1
+xgate1 pulse_b late2 block1 vss vss vddl vddl n1 sky130_fd_sc_hd__nor3_1
 xgate2 late1 en_b pulse vss vss vddl vddl n2 sky130_fd_sc_hd__nor3_1
 
 * phase buffers

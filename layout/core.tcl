@@ -31,14 +31,17 @@ set soft_high -1.5
 set soft_side 168.0
 set driver_pin_y 0.3
 
-# supply joins, driver's frame for its rails
-set rail_vss 4.6
+# supplies: the driver's logic rail, the x of its column edges, whose ground straps stand at
+# -2.6 um and supply straps at -1.0 um (met3, 1 um wide), and the buses over it
 set rail_vddl 7.32
-set rail_vin 22.1
-set join_vss 42.0
+set driver_columns {20.0 80.0 110.0 160.0 220.0 240.28}
+set driver_span {16.0 307.06}
+set vss_bus {5.0 21.0}
+set vdrive_bus {32.5 40.5}
 set join_vddl 44.0
-set join_stage_x 300.0
-set stage_vss_y 50.5
+set logic_strap {-7.2 -4.2}
+set phase_vss_x {148.0 152.0}
+set phase_vddl_x {140.0 144.0}
 set stage_vss {237.0 245.0}
 set stage_vin {110.0 120.0}
 set stage_vout {175.5 183.5}
@@ -118,37 +121,67 @@ foreach {name from to} $phase_lines {
 jog [expr {$soft_from + $phase_x}] [expr {$top - 0.3}] $soft_side $soft_high $soft_low 0.26 0.34
 jog $soft_side $soft_high [expr {$soft_to + $driver_x}] $driver_pin_y $soft_high 0.26 0.34
 
-# logic rails: phase generator rails out to the left, up to the driver's rails
-set vss_y [expr {$phase_y}]
-set vddl_y [expr {$phase_y + $phase_top - 0.24}]
-hwire m1 $vss_y [expr {$join_vss - 0.3}] [expr {$phase_x + 1.0}] 0.48
-hwire m1 $vddl_y [expr {$join_vddl - 0.3}] [expr {$phase_x + 1.0}] 0.48
-hwire m1 $rail_vss [expr {$join_vss - 0.3}] [expr {$driver_x + 17.0}] 1.0
-hwire m1 $rail_vddl [expr {$join_vddl - 0.3}] [expr {$driver_x + 17.0}] 1.0
-vwire m2 $join_vss $vss_y $rail_vss 1.0
-vwire m2 $join_vddl $vddl_y $rail_vddl 1.0
-foreach {x y} [list $join_vss $vss_y $join_vss $rail_vss $join_vddl $vddl_y $join_vddl $rail_vddl] {
-    via $x $y m1 m2
+# driver ground bus on met4, a via array on every ground strap, up to the stage's ground plate
+lassign $driver_span x1 x2
+set x1 [expr {$x1 + $driver_x}]
+set x2 [expr {$x2 + $driver_x}]
+lassign $vss_bus y1 y2
+rect m4 $x1 $y1 $x2 $y2
+foreach x0 $driver_columns {
+    set x [expr {$x0 + $driver_x - 2.6}]
+    rect via3 [expr {$x - 0.35}] [expr {$y1 + 0.2}] [expr {$x + 0.35}] [expr {$y2 - 0.2}]
+}
+rect m4 [lindex $stage_vss 0] $y1 [lindex $stage_vss 1] [expr {$stage_y + 1.0}]
+
+# driver supply bus on met5, over a met4 pad and via arrays on every supply strap
+lassign $vdrive_bus y1 y2
+rect m5 $x1 $y1 $x2 $y2
+foreach x0 $driver_columns {
+    set x [expr {$x0 + $driver_x - 1.0}]
+    rect m4 [expr {$x - 2.0}] $y1 [expr {$x + 2.0}] $y2
+    rect via3 [expr {$x - 0.35}] [expr {$y1 + 0.2}] [expr {$x + 0.35}] [expr {$y2 - 0.2}]
+    rect via4 [expr {$x - 1.7}] [expr {$y1 + 0.4}] [expr {$x + 1.7}] [expr {$y2 - 0.4}]
 }
 
-# driver ground up to the stage's ground plate on met4, over the gate channel's right end
-hwire m1 $rail_vss [expr {$driver_x + 260.0}] [expr {$join_stage_x + 0.5}] 1.0
-via $join_stage_x $rail_vss m1 m2
-vwire m2 $join_stage_x $rail_vss $stage_vss_y 1.0
-via $join_stage_x $stage_vss_y m2 m4
-hwire m4 $stage_vss_y [lindex $stage_vss 0] [expr {$join_stage_x + 0.5}] 1.0
-rect m4 [lindex $stage_vss 0] $stage_vss_y [lindex $stage_vss 1] [expr {$stage_y + 1.0}]
+# phase generator rails out to its left edge, widened, each up a via array
+set vss_y $phase_y
+set vddl_y [expr {$phase_y + $phase_top - 0.24}]
+lassign $phase_vss_x x1 x2
+rect m1 $x1 [expr {$vss_y - 2.0}] [expr {$phase_x + 1.0}] [expr {$vss_y + 0.24}]
+foreach layer {m2 m3} { rect $layer $x1 [expr {$vss_y - 2.0}] $x2 [expr {$vss_y + 0.24}] }
+foreach cut {via1 via2 via3} { rect $cut [expr {$x1 + 0.2}] [expr {$vss_y - 1.8}] [expr {$x2 - 0.2}] [expr {$vss_y + 0.04}] }
+lassign $vss_bus y1 y2
+rect m4 $x1 [expr {$vss_y - 2.0}] $x2 [expr {$y1 + 1.0}]
+
+lassign $phase_vddl_x x1 x2
+lassign $logic_strap y1 y2
+rect m1 $x1 [expr {$vddl_y - 0.24}] [expr {$phase_x + 1.0}] $y2
+foreach layer {m2 m3} { rect $layer $x1 $y1 $x2 $y2 }
+rect m1 $x1 $y1 $x2 $y2
+foreach cut {via1 via2 via3} { rect $cut [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}] }
+
+# logic supply on to the driver's logic rail, met4 to the old join, met2 up
+rect m4 [expr {$join_vddl - 1.5}] $y1 $x2 $y2
+foreach cut {via2 via3} { rect $cut [expr {$join_vddl - 1.3}] [expr {$y1 + 0.2}] [expr {$join_vddl + 1.3}] [expr {$y2 - 0.2}] }
+rect m2 [expr {$join_vddl - 1.5}] $y1 [expr {$join_vddl + 1.5}] $y2
+rect m3 [expr {$join_vddl - 1.5}] $y1 [expr {$join_vddl + 1.5}] $y2
+vwire m2 $join_vddl $y2 $rail_vddl 1.0
+hwire m1 $rail_vddl [expr {$join_vddl - 0.3}] [expr {$driver_x + 17.0}] 1.0
+via $join_vddl $rail_vddl m1 m2
 
 # ports
 port_label vin m3 [lindex $stage_vin 0] $stage_y [lindex $stage_vin 1] [expr {$stage_y + 1.0}]
 port_label vout m3 [lindex $stage_vout 0] $stage_y [lindex $stage_vout 1] [expr {$stage_y + 1.0}]
 port_label vss m3 [lindex $stage_vss 0] [expr {$stage_y - 0.4}] [lindex $stage_vss 1] [expr {$stage_y + 1.0}]
-port_label vdrive m1 [expr {$driver_x + 12.0}] [expr {$rail_vin - 0.5}] [expr {$driver_x + 17.0}] [expr {$rail_vin + 0.5}]
-port_label vddl m2 [expr {$join_vddl - 0.5}] [expr {$vddl_y + 1.0}] [expr {$join_vddl + 0.5}] [expr {$vddl_y + 2.0}]
-foreach {name x} {en 23.475 pulse 8.725 coarse 15.165} {
+port_label vdrive m5 [lindex $stage_vin 0] [expr {[lindex $vdrive_bus 0] + 1.0}] [lindex $stage_vin 1] [expr {[lindex $vdrive_bus 1] - 1.0}]
+port_label vddl m3 [lindex $phase_vddl_x 0] [lindex $logic_strap 0] [lindex $phase_vddl_x 1] [lindex $logic_strap 1]
+foreach {name x} {en 23.475 pulse 8.725 coarse 15.165 sel_ref 34.265} {
     set x [expr {$x + $phase_x}]
     port_label $name m2 [expr {$x - 0.13}] [expr {$phase_y - 0.8}] [expr {$x + 0.13}] [expr {$phase_y - 0.1}]
 }
+
+set x [expr {$driver_x + 306.175}]
+port_label ready m2 [expr {$x - 0.2}] -0.8 [expr {$x + 0.2}] 0.1
 
 select top cell
 gds write core.gds

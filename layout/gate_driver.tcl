@@ -1,8 +1,14 @@
 # device sizes (total width, length, fingers)
 array set size {
-    detect_p  {0.42 10 1}
-    detect_n1 {0.42 1 1}
-    detect_n2 {0.42 1 1}
+    detect_p1 {0.42 14 1}
+    detect_p2 {0.42 6 1}
+    detect_p3 {0.42 20 1}
+    detect_n1 {0.42 4 1}
+    detect_n2 {0.42 4 1}
+    hyst_switch {0.42 0.5 1}
+    ready_pass  {1 0.5 1}
+    ready_hold  {1 0.5 1}
+    ready_bleed {0.42 20 1}
     hold_ap   {1 0.5 1}
     hold_an   {0.5 0.5 1}
     hold_bp   {2 0.5 1}
@@ -101,7 +107,7 @@ proc via {x y from to} {
 proc dev {name key side metal {rail 1}} {
     global size dev count made
     lassign $size($key) total l nf
-    set type [expr {[regexp {p$|_p[ab]$} $key] ? "pfet" : "nfet"}]
+    set type [expr {[regexp {p$|_p[ab1-3]$|switch$} $key] ? "pfet" : "nfet"}]
     set cell sky130_fd_pr__${type}_g5v0d10v5
     set p [sky130::${cell}_defaults]
     set w [um [expr {double($total) / $nf}]]
@@ -286,18 +292,24 @@ foreach ch $channels {
         dev xd${ch}${st}_p d${ch}${st}_p s t
     }
 }
-dev xdetect_p detect_p s t
+dev xdetect_p1 detect_p1 s t 0
+dev xdetect_p2 detect_p2 s t 0
+dev xdetect_p3 detect_p3 s t
+dev xhyst_switch hyst_switch s t 0
 dev xdetect_n1 detect_n1 s t 0
 dev xdetect_n2 detect_n2 s t
+dev xready_pass ready_pass s t 0
+dev xready_hold ready_hold s t
+dev xready_bleed ready_bleed s t
 dev xhold_ap hold_ap s t
 dev xhold_an hold_an s t
 dev xhold_bp hold_bp s t
 dev xhold_bn hold_bn s t
 
-set row_a {xdetect_n1 xdetect_n2 xhold_an xhold_bn}
-set row_b {xdetect_p xhold_ap xhold_bp}
-set row_c {}
-set row_d {}
+set row_a {xdetect_n1 xdetect_n2 xhold_an xhold_bn xready_bleed xready_hold}
+set row_b {xhold_ap xhold_bp}
+set row_c {xready_pass}
+set row_d {xdetect_p1 xdetect_p2 xdetect_p3 xhyst_switch}
 foreach ch $channels {
     lappend row_a xls${ch}_na xls${ch}_nb xls${ch}_hold
     lappend row_b xls${ch}_pa xls${ch}_pb
@@ -366,13 +378,28 @@ set cx(xhold_an) [expr {$x + $sw}]
 set cx(xhold_ap) [expr {$x + $sw}]
 set x [expr {$x + 2 * $sw + $slot}]
 set riser(det,detect) [expr {$x - $slot / 2.0}]
-set n_width [expr {2 * [half_width xdetect_n1] + $gap + 2 * [half_width xdetect_n2]}]
-set sw [expr {max($n_width / 2.0, [half_width xdetect_p])}]
-set cx(xdetect_p) [expr {$x + $sw}]
-set cx(xdetect_n1) [expr {$x + $sw - $n_width / 2.0 + [half_width xdetect_n1]}]
-set cx(xdetect_n2) [expr {$x + $sw + $n_width / 2.0 - [half_width xdetect_n2]}]
-set x [expr {$x + 2 * $sw + $slot}]
-set riser(det,vddl) [expr {$x - $slot / 2.0}]
+
+# detector: pull-down pair in row a, pull-up chain and hysteresis switch in row d, then the
+# ready devices, whose vddl riser stands between the pull-down pair and the bleed device
+set xa $x
+foreach n {xdetect_n1 xdetect_n2} {
+    set cx($n) [expr {$xa + [half_width $n]}]
+    set xa [expr {$xa + 2 * [half_width $n] + $gap}]
+}
+set riser(det,vddl) [expr {$xa - $gap + $slot / 2.0}]
+set xa [expr {$xa - $gap + $slot}]
+foreach n {xready_bleed xready_hold} {
+    set cx($n) [expr {$xa + [half_width $n]}]
+    set xa [expr {$xa + 2 * [half_width $n] + $gap}]
+}
+set cx(xready_pass) [expr {$riser(det,vddl) + $slot / 2.0 + [half_width xready_pass]}]
+set xd $x
+foreach n {xdetect_p1 xdetect_p2 xdetect_p3 xhyst_switch} {
+    set cx($n) [expr {$xd + [half_width $n]}]
+    set xd [expr {$xd + 2 * [half_width $n] + $gap}]
+}
+set x [expr {max($xa, $xd) - $gap + $slot}]
+set riser(det,ready) [expr {$x - $slot / 2.0}]
 set x_right [expr {$x + 1.0}]
 
 # rows
@@ -496,9 +523,12 @@ foreach ch $channels xo $out_x {
     vwire m2 $xo [expr {$y_jog - 0.25}] $y_top 0.5
 }
 
-# hold line
+# hold line, on to the ready pull-down
 set xh [lindex $hold_x 0]
-hwire m2 $y_hold [expr {$xh - 0.16}] $riser(det,hold) 0.4
+set xr [bar_x xready_hold]
+hwire m2 $y_hold [expr {$xh - 0.16}] [expr {$xr + 0.16}] 0.4
+via $xr [bar_y xready_hold] m1 m2
+vwire m2 $xr [expr {$y_hold - 0.2}] [bar_y xready_hold] 0.32
 
 # detector and hold buffer
 set r $riser(det,hold)
@@ -512,7 +542,9 @@ gate_to xhold_bn $r
 gate_to xhold_bp $r
 strap_to xhold_an $r
 strap_to xhold_ap $r
-vwire m3 $r [bar_y xhold_bn] [strap_y xhold_ap] $riser_w
+gate_to xready_pass $r
+gate_to xhyst_switch $r
+vwire m3 $r [bar_y xhold_bn] [bar_y xhyst_switch] $riser_w
 
 set r $riser(det,detect)
 gate_to xhold_an $r
@@ -520,13 +552,32 @@ gate_to xhold_ap $r
 lassign [get xdetect_n1 drains] xd1
 hwire m2 [strap_y xdetect_n1] $r $xd1 0.38
 via $r [strap_y xdetect_n1] m2 m3
-strap_to xdetect_p $r
-vwire m3 $r [bar_y xhold_an] [strap_y xdetect_p] $riser_w
+strap_to xdetect_p1 $r
+vwire m3 $r [bar_y xhold_an] [strap_y xdetect_p1] $riser_w
 
 # detector stack middle node
 lassign [get xdetect_n1 sources] xs1
 lassign [get xdetect_n2 drains] xd2
 hwire m2 [strap_y xdetect_n1] $xs1 $xd2 0.38
+
+# pull-up chain: detect_a on met2, detect_p on met2 over the long pfet's rail-side source to
+# the switch, and the switch back to detect_a on met3
+set ys [strap_y xdetect_p1]
+lassign [get xdetect_p1 sources] xa
+lassign [get xdetect_p2 drains] xb
+hwire m2 $ys $xa $xb 0.38
+lassign [get xdetect_p2 sources] xp
+lassign [get xhyst_switch drains] xq
+hwire m2 $ys $xp $xq 0.38
+lassign [get xhyst_switch sources] xs
+via $xb $ys m2 m3
+via $xs $ys m2 m3
+hwire m3 $ys $xb $xs 0.5
+
+# pull-up gates on the ground rail below them
+foreach n {xdetect_p1 xdetect_p2 xdetect_p3} {
+    vwire m1 [bar_x $n] [expr {$rail_c + $rail_h - 0.1}] [bar_y $n] 0.3
+}
 
 set r $riser(det,vddl)
 via $r [expr {$y_row + 2.72}] m1 m3
@@ -535,8 +586,26 @@ lassign [get xdetect_n1 bar] x1 x2 yb
 via [expr {$x2 - 0.16}] $yb m1 m2
 lassign [get xdetect_n2 bar] x1 x2n yb
 hwire m2 $yb [expr {$x2 - 0.16}] [expr {$x2n - 0.16}] 0.32
-gate_to xdetect_p $r
-vwire m3 $r [expr {$y_row + 2.72}] [bar_y xdetect_p] $riser_w
+gate_to xready_bleed $r
+strap_to xready_pass $r
+vwire m3 $r [expr {$y_row + 2.72}] [strap_y xready_pass] $riser_w
+
+# ready
+set r $riser(det,ready)
+strap_to xready_bleed $r
+strap_to xready_hold $r
+lassign [get xready_pass sources] xs
+hwire m2 [strap_y xready_pass] [expr {$xs - 0.13}] $r 0.38
+via $r [strap_y xready_pass] m2 m3
+set y_ready [expr {$y_row + 1.19}]
+vwire m3 $r $y_ready [strap_y xready_pass] $riser_w
+sc_cell tapvpwrvgnd_1 tap_ready [expr {$r - 0.69}]
+sc_cell buf_2 xready_buf [expr {$r - 0.23}]
+via $r $y_ready li m3
+set x_ready [expr {$r - 0.23 + 1.145}]
+via $x_ready [expr {$y_row + 1.87}] li m2
+vwire m2 $x_ready 0 [expr {$y_row + 1.87}] 0.4
+set pin(ready) [list $x_ready 0.2 m2]
 
 # input cells
 set y_a [expr {$y_row + 1.19}]
@@ -643,7 +712,7 @@ set pin(vin) [list [expr {$x_left + 0.5}] [expr {$rail_b + $rail_h / 2}] m1]
 set pin(vddl) [list [expr {$x_left + 0.5}] [expr {$y_row + 2.72}] m1]
 set pin(vss) [list [expr {$x_left + 0.5}] $y_row m1]
 set index 1
-foreach net {vin vddl vss ph1 ph2 soft g1 g2 g3 g3s g4} {
+foreach net {vin vddl vss ph1 ph2 soft g1 g2 g3 g3s g4 ready} {
     lassign $pin($net) x y layer
     box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
     label $net c $layer

@@ -20,12 +20,15 @@ set row {
     xdelay1b   dlygate4sd3_1 1
     xdelay1a   dlygate4sd3_1 1
     tap_5      tapvpwrvgnd_1 0
+    xblock1    nand2b_1      1
+    tap_6      tapvpwrvgnd_1 0
 }
 
 # port x, um from the left edge
 # A port moved off its cell pin jogs on met2 just inside the edge, so it must stay clear of
 # the neighbouring ports' routes. ph1 and ph2 stay mirrored about the row centre (16.10 um).
 set pin_x(en)     23.475
+set pin_x(sel_ref) 34.265
 set pin_x(pulse)  8.725
 set pin_x(coarse) 15.165
 set pin_x(ph1)    14.030
@@ -35,7 +38,7 @@ set pin_x(ph2)    18.170
 # cell widths and pin access points (x in the unmirrored cell), um
 array set width {
     tapvpwrvgnd_1 0.46 inv_1 1.38 inv_2 1.38 nor3_1 1.84
-    dlygate4sd3_1 3.68 dlygate4sd1_1 3.22
+    dlygate4sd3_1 3.68 dlygate4sd1_1 3.22 nand2b_1 2.30
 }
 array set access {
     inv_1,A 0.445 inv_1,Y 0.905
@@ -43,6 +46,7 @@ array set access {
     nor3_1,A 1.615 nor3_1,B 0.695 nor3_1,C 0.235 nor3_1,Y 0.235
     dlygate4sd3_1,A 0.23 dlygate4sd3_1,X 3.47
     dlygate4sd1_1,A 0.225 dlygate4sd1_1,X 2.615
+    nand2b_1,A_N 0.235 nand2b_1,B 0.695 nand2b_1,Y 2.07
 }
 
 # row and routing grid, um
@@ -164,14 +168,25 @@ foreach {gate first second} {xgate1 xbuf1a xbuf1b xgate2 xbuf2a xbuf2b} {
 # soft_b
 link [list [at xsoft_a Y] $mid [at xsoft_b A] $mid]
 
-# en_b
-set taps [list [at xgate1 C] $mid [at xgate2 B] $high [at xen_inv Y] $mid]
-foreach {x y} $taps {
+# en_b to the second gate, under the late1 link
+link [list [at xgate2 B] $high [at xgate2 B] $low [at xen_inv Y] $low [at xen_inv Y] $mid]
+
+# block1 to the first gate, on the track that en_b used; the gate sits past the delay line, so
+# that the ph1 route keeps its length
+foreach {x y} [list [at xgate1 C] $mid [at xblock1 Y] $mid] {
     stack $x $y
     run metal2 0.26 [list $x $y $x $track(enable)]
     via2 $x $track(enable)
 }
-run metal3 0.34 [list [at xgate1 C] $track(enable) [at xen_inv Y] $track(enable)]
+run metal3 0.34 [list [at xgate1 C] $track(enable) [at xblock1 Y] $track(enable)]
+
+# en and sel_ref into the block gate; en joins its own input below the enable track
+set x [at xblock1 B]
+stack $x $mid
+run metal2 0.26 [list $x $mid $x $track(pulse) $pin_x(en) $track(pulse)]
+set x [at xblock1 A_N]
+stack $x $mid
+run metal2 0.26 [list $x $mid $x -$rail]
 
 # pulse to the second gate
 set x [at xgate2 C]
@@ -213,7 +228,7 @@ port make
 rect metal1 0 -$rail $right $rail
 label vss center metal1
 port make
-foreach port {en pulse coarse} {
+foreach port {en pulse coarse sel_ref} {
     rect metal2 [expr {$pin_x($port) - 0.13}] -$rail [expr {$pin_x($port) + 0.13}] 0.06
     label $port center metal2
     port make
