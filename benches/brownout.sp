@@ -2,7 +2,7 @@
 .param vdd=3.3 vddl=1.8
 
 * input supply, board and package
-vsource vsource 0 pwl(0 {vdd} 4.9u {vdd} 5.7u 0.9 6.0u 0.9 6.8u {vdd})
+vsource vsource 0 pwl(0 {vdd} 3.8u {vdd} 4.4u 0.9 4.6u 0.9 5.2u {vdd})
 rboard_feed vsource board_feed 50m
 lboard_feed board_feed board 10n
 cboard board board_esr 1u
@@ -15,8 +15,11 @@ lpackage vin_package vin 2n
 rground vss ground_package 0.1
 lground ground_package 0 2n
 
-* logic supply, ramped; the tester's own rail stays at the nominal value
-vlogic vlogic 0 pwl(0 {vddl} 0.4u {vddl} 2.2u 0 2.4u 0 4.2u {vddl})
+* Logic supply, ramped at 0.3 V/us through the trip windows (1.6 to 1.2 V down, 1.3 to 1.65 V
+* up) and faster outside them. The detector lags a ramp by its node capacitance over its
+* sub-microamp current: on the extracted core at ss_cold and 3.0 V it tripped 92 mV under its
+* static point at 1 V/us and 45 mV under it at 0.3 V/us.
+vlogic vlogic 0 pwl(0 {vddl} 0.2u {vddl} 0.3u 1.6 1.63u 1.2 1.83u 0 2.0u 0 2.2u 1.3 3.37u 1.65 3.45u {vddl})
 rlogic vlogic vddl_package 1
 llogic vddl_package vddl 1n
 vtester vtester 0 {vddl}
@@ -63,14 +66,14 @@ cq24 q24 0 1
 bready_margin ready_margin 0 v='v(ready) - 0.5 * v(vddl) - 0.05'
 
 .ic v(vout)=1.35 v(xdut.ct)=1.35 v(xdut.cb)=0 v(q13)=0 v(q24)=0
-.tran 0.2n 7.2u 0 2n
+.tran 0.2n 5.6u 0 2n
 
-.meas tran q13_end find v(q13) at=7.2u
-.meas tran q24_end find v(q24) at=7.2u
+.meas tran q13_end find v(q13) at=5.6u
+.meas tran q24_end find v(q24) at=5.6u
 .meas tran overlap_13_pc param='q13_end * 1e12'
 .meas tran overlap_24_pc param='q24_end * 1e12'
 
 * hold-off trip points, where ready crosses half of vddl on the way down and up
-.meas tran trip_falling_v find v(vddl) when v(ready_margin)=0 fall=1 from=0.4u to=2.3u
-.meas tran trip_rising_v find v(vddl) when v(ready_margin)=0 rise=last from=2.4u to=4.8u
+.meas tran trip_falling_v find v(vddl) when v(ready_margin)=0 fall=1 from=0.2u to=2.0u
+.meas tran trip_rising_v find v(vddl) when v(ready_margin)=0 rise=last from=2.0u to=3.8u
 .end

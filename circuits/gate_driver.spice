@@ -35,6 +35,12 @@ xready_hold ready_in hold vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29
 xready_bleed ready_in vddl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xready_buf ready_in vss vss vddl vddl ready sky130_fd_sc_hd__buf_2
 
+* decoupling
+* Thick-oxide MOS capacitor, about 2.4 pF, over four times the largest gate that one edge charges
+* from vin (g2, 0.58 pF), so that the edge current comes from beside the drivers, not through
+* the supply bus. It fills the free corner left of the drivers' rails.
+xdecap vss vin vss vss sky130_fd_pr__nfet_g5v0d10v5 w=200 l=4 ad=58 as=58 pd=400.6 ps=400.6
+
 * channel inputs on vddl
 * every channel has the same nand and inverter, so the phase paths see the same delay
 xsoft_inv soft vss vss vddl vddl soft_b sky130_fd_sc_hd__inv_1

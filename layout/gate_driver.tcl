@@ -9,6 +9,7 @@ array set size {
     ready_pass  {1 0.5 1}
     ready_hold  {1 0.5 1}
     ready_bleed {0.42 20 1}
+    decoupling  {200 4 8}
     hold_ap   {1 0.5 1}
     hold_an   {0.5 0.5 1}
     hold_bp   {2 0.5 1}
@@ -301,6 +302,7 @@ dev xdetect_n2 detect_n2 s t
 dev xready_pass ready_pass s t 0
 dev xready_hold ready_hold s t
 dev xready_bleed ready_bleed s t
+dev xdecap decoupling s t
 dev xhold_ap hold_ap s t
 dev xhold_an hold_an s t
 dev xhold_bp hold_bp s t
@@ -447,7 +449,7 @@ foreach names [list $row_b $row_d] {
 rect m1 $x_left [expr {$y_row - 0.24}] $x_right [expr {$y_row + 0.24}]
 rect m1 $x_left [expr {$y_row + 2.48}] $x_right [expr {$y_row + 2.96}]
 
-# supply straps
+# supply straps, via arrays onto the 1 um rails
 set strap_x {}
 foreach ch $channels { lappend strap_x $col($ch) }
 lappend strap_x $x_det
@@ -456,13 +458,13 @@ foreach x0 $strap_x {
     set xi [expr {$x0 - 1.0}]
     vwire m3 $xv [expr {$y_row - 0.3}] [expr {$rail_c + $rail_h}] 1.0
     vwire m3 $xi [expr {$rail_b}] [expr {$rail_d + $rail_h}] 1.0
-    foreach y [list $y_row [expr {$rail_a + $rail_h / 2}] [expr {$rail_c + $rail_h / 2}]] {
-        via [expr {$xv - 0.3}] $y m1 m3
-        via [expr {$xv + 0.3}] $y m1 m3
-    }
-    foreach y [list [expr {$rail_b + $rail_h / 2}] [expr {$rail_d + $rail_h / 2}]] {
-        via [expr {$xi - 0.3}] $y m1 m3
-        via [expr {$xi + 0.3}] $y m1 m3
+    via [expr {$xv - 0.3}] $y_row m1 m3
+    via [expr {$xv + 0.3}] $y_row m1 m3
+    foreach {x y} [list $xv [expr {$rail_a + $rail_h / 2}] $xv [expr {$rail_c + $rail_h / 2}] \
+                       $xi [expr {$rail_b + $rail_h / 2}] $xi [expr {$rail_d + $rail_h / 2}]] {
+        rect m2 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+        rect via1 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+        rect via2 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
     }
 }
 
@@ -606,6 +608,25 @@ set x_ready [expr {$r - 0.23 + 1.145}]
 via $x_ready [expr {$y_row + 1.87}] li m2
 vwire m2 $x_ready 0 [expr {$y_row + 1.87}] 0.4
 set pin(ready) [list $x_ready 0.2 m2]
+
+# decoupling capacitor left of the rails: gate bar to the vin rail, every source and drain and
+# the guard ring to the ground rail
+set x_cap [expr {$x_left - 2.0}]
+place xdecap [expr {$x_cap - [half_width xdecap]}] [expr {10.5 - [bar_rel xdecap]}]
+lassign [get xdecap bar] x1 x2 yb
+lassign [get xdecap ring] rx1 ry1 rx2 ry2
+set ring_top [get xdecap top]
+hwire m1 $yb [expr {$x2 - 0.2}] [expr {$x_cap + 0.3}] 0.32
+vwire m1 $x_cap [expr {$yb - 0.16}] [expr {$rail_b + $rail_h}] 0.6
+rect m1 [expr {$x_cap - 0.3}] $rail_b $x_left [expr {$rail_b + $rail_h}]
+lassign [get xdecap drains] xd
+lassign [get xdecap strap] sx1 sx2 ys sh
+vwire m2 $xd $ys [expr {$ring_top - 0.2}] 0.32
+via $xd [expr {$ring_top - 0.2}] m1 m2
+set x_gnd [expr {$x_cap + 1.2}]
+rect m1 [expr {[get xdecap cx] + $rx2 - 1.0}] [expr {$ring_top - 0.4}] [expr {$x_gnd + 0.3}] $ring_top
+vwire m1 $x_gnd $rail_c $ring_top 0.6
+rect m1 $x_gnd $rail_c $x_left [expr {$rail_c + $rail_h}]
 
 # input cells
 set y_a [expr {$y_row + 1.19}]
