@@ -165,9 +165,9 @@ rect m4 [expr {$join_vddl - 1.5}] $y1 $x2 $y2
 foreach cut {via2 via3} { rect $cut [expr {$join_vddl - 1.3}] [expr {$y1 + 0.2}] [expr {$join_vddl + 1.3}] [expr {$y2 - 0.2}] }
 rect m2 [expr {$join_vddl - 1.5}] $y1 [expr {$join_vddl + 1.5}] $y2
 rect m3 [expr {$join_vddl - 1.5}] $y1 [expr {$join_vddl + 1.5}] $y2
-vwire m2 $join_vddl $y2 $rail_vddl 1.0
-hwire m1 $rail_vddl [expr {$join_vddl - 0.3}] [expr {$driver_x + 17.0}] 1.0
-via $join_vddl $rail_vddl m1 m2
+vwire m2 $join_vddl $y2 [expr {$rail_vddl + 0.5}] 2.0
+hwire m1 $rail_vddl [expr {$join_vddl - 1.0}] [expr {$driver_x + 17.0}] 1.0
+rect via1 [expr {$join_vddl - 0.8}] [expr {$rail_vddl - 0.4}] [expr {$join_vddl + 0.8}] [expr {$rail_vddl + 0.4}]
 
 # ports
 port_label vin m3 [lindex $stage_vin 0] $stage_y [lindex $stage_vin 1] [expr {$stage_y + 1.0}]
