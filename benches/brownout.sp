@@ -1,4 +1,4 @@
-* brownout: vddl down to 0 and back with en high and a request every cycle, then vin down to 1 V and back
+* brownout: vddl down to 0 and back with en high and a request every cycle, then vin down to 0.9 V and back
 .param vdd=3.3 vddl=1.8
 
 * input supply, board and package
@@ -28,6 +28,7 @@ vtester vtester 0 {vddl}
 vpulse_drive pulse_drive 0 pulse(0 {vddl} 10.5n 1n 1n 23n 50n)
 xbpulse pulse_drive 0 0 vtester vtester pulse sky130_fd_sc_hd__buf_2
 xben vtester 0 0 vtester vtester en sky130_fd_sc_hd__buf_2
+xbsel 0 0 0 vtester vtester sel_ref sky130_fd_sc_hd__buf_2
 
 * coarse decision from the output against 1.27 V, so that the restart after a brownout runs the
 * phase-2 limit as the coarse comparator would
@@ -41,7 +42,6 @@ iload vout vss 1m
 * stage pins through sense sources, drivers straight from the die's vin
 vsense_vin vin vin_stage 0
 vsense_vout vout vout_stage 0
-xbsel 0 0 0 vtester vtester sel_ref sky130_fd_sc_hd__buf_2
 xdut vin_stage vin vout_stage vss vddl en pulse coarse sel_ref ready core
 
 * Switch on-state from the gate-source voltage, the source taken as the lower terminal of an
