@@ -175,7 +175,7 @@ port_label vout m3 [lindex $stage_vout 0] $stage_y [lindex $stage_vout 1] [expr 
 port_label vss m3 [lindex $stage_vss 0] [expr {$stage_y - 0.4}] [lindex $stage_vss 1] [expr {$stage_y + 1.0}]
 port_label vdrive m5 [lindex $stage_vin 0] [expr {[lindex $vdrive_bus 0] + 1.0}] [lindex $stage_vin 1] [expr {[lindex $vdrive_bus 1] - 1.0}]
 port_label vddl m3 [lindex $phase_vddl_x 0] [lindex $logic_strap 0] [lindex $phase_vddl_x 1] [lindex $logic_strap 1]
-foreach {name x} {en 23.475 pulse 8.725 coarse 15.165 sel_ref 34.265} {
+foreach {name x} {en 23.475 pulse 8.725 coarse 15.165 sel_ref 34.73} {
     set x [expr {$x + $phase_x}]
     port_label $name m2 [expr {$x - 0.13}] [expr {$phase_y - 0.8}] [expr {$x + 0.13}] [expr {$phase_y - 0.1}]
 }

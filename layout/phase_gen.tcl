@@ -20,7 +20,7 @@ set row {
     xdelay1b   dlygate4sd3_1 1
     xdelay1a   dlygate4sd3_1 1
     tap_5      tapvpwrvgnd_1 0
-    xblock1    nand2b_1      1
+    xblock1    nand2b_1      0
     tap_6      tapvpwrvgnd_1 0
 }
 
@@ -28,7 +28,7 @@ set row {
 # A port moved off its cell pin jogs on met2 just inside the edge, so it must stay clear of
 # the neighbouring ports' routes. ph1 and ph2 stay mirrored about the row centre (16.10 um).
 set pin_x(en)     23.475
-set pin_x(sel_ref) 34.265
+set pin_x(sel_ref) 34.73
 set pin_x(pulse)  8.725
 set pin_x(coarse) 15.165
 set pin_x(ph1)    14.030
@@ -171,22 +171,33 @@ link [list [at xsoft_a Y] $mid [at xsoft_b A] $mid]
 # en_b to the second gate, under the late1 link
 link [list [at xgate2 B] $high [at xgate2 B] $low [at xen_inv Y] $low [at xen_inv Y] $mid]
 
-# block1 to the first gate, on the track that en_b used; the gate sits past the delay line, so
-# that the ph1 route keeps its length
-foreach {x y} [list [at xgate1 C] $mid [at xblock1 Y] $mid] {
-    stack $x $y
-    run metal2 0.26 [list $x $y $x $track(enable)]
-    via2 $x $track(enable)
-}
-run metal3 0.34 [list [at xgate1 C] $track(enable) [at xblock1 Y] $track(enable)]
+# Block1 to the first gate. The gate sits past the delay line, so that the ph1 route keeps its
+# length, and block1 runs on the pulse track's level under the delay line: on the enable track
+# it added 0.55 fF to ph1 and 2 ps to the decision path.
+set x1 [at xgate1 C]
+set x2 [at xblock1 Y]
+set x_turn 21.6
+stack $x1 $mid
+run metal2 0.26 [list $x1 $mid $x1 $track(enable)]
+via2 $x1 $track(enable)
+stack $x2 $mid
+run metal2 0.26 [list $x2 $mid $x2 $track(pulse)]
+via2 $x2 $track(pulse)
+run metal3 0.34 [list $x1 $track(enable) $x_turn $track(enable) $x_turn $track(pulse) $x2 $track(pulse)]
 
-# en and sel_ref into the block gate; en joins its own input below the enable track
+# en into the block gate, joining its own input on met2 under the block1 line
 set x [at xblock1 B]
 stack $x $mid
 run metal2 0.26 [list $x $mid $x $track(pulse) $pin_x(en) $track(pulse)]
+
+# sel_ref over the block gate on met3, down to its pin past the gate's output
 set x [at xblock1 A_N]
 stack $x $mid
-run metal2 0.26 [list $x $mid $x -$rail]
+run metal2 0.26 [list $x $mid $x $track(ph2)]
+via2 $x $track(ph2)
+via2 $pin_x(sel_ref) $track(ph2)
+run metal3 0.34 [list $x $track(ph2) $pin_x(sel_ref) $track(ph2)]
+run metal2 0.26 [list $pin_x(sel_ref) $track(ph2) $pin_x(sel_ref) -$rail]
 
 # pulse to the second gate
 set x [at xgate2 C]
