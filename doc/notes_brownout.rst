@@ -62,10 +62,12 @@ Phase 1 blocked by sel_ref
 While sel_ref is high the phase generator gives no phase 1. A sky130_fd_sc_hd__nand2b_1 makes
 block1, high when sel_ref is high or en is low, and it takes the place of en_b at the first phase
 gate's static input. The pulse path is unchanged. The cell sits past the far delay line, so the
-ph1 route keeps its length, and block1 runs on the met3 track that en_b used. en_b now reaches the
-second phase gate on met1. The decision to phase-1 delay is 1.999 ns at ss_hot against 1.997 ns
-before (signoff run of signoff/phase_gen.toml), so 1 ps of the 2 ns budget is left. The 2 ps added
-probably come from the longer static block1 track beside the phase tracks.
+ph1 route keeps its length. block1 runs on the met3 track that en_b used as far as the second
+phase gate and then on the pulse track's level under the delay line, and en_b reaches the second
+phase gate on met1. The decision to phase-1 delay is 1.9984 ns at ss_hot against 1.9967 ns before
+(signoff runs of signoff/phase_gen.toml), and the extraction gives ph1 0.09 fF more than before.
+With block1 on the enable track all the way it read 1.9990 ns, because the track added 0.55 fF of
+coupling to ph1 at the delay line's input.
 
 Supply wiring of the core
 -------------------------
@@ -184,7 +186,7 @@ V), and the latest release is 81 mV under 1.71 V (ss_cold, 3.6 V).
 
 The other rows of the changed cells, from `signoff run` of their configurations on the new layout:
 the core's dead times are 1.507 ns (ff_cold) to 2.613 ns (ss_hot), the ph1 and ph2 routes differ
-by 9.2 to 13.1 ps, the phase generator's decision to phase-1 delay is 1.999 ns (ss_hot), and the
+by 9.2 to 13.1 ps, the phase generator's decision to phase-1 delay is 1.9984 ns (ss_hot), and the
 driver's switched charge is 2.83 to 3.15 pF times vin (3.15 pF at ff_cold, still over its 2 pF
 budget). The core is 126,860 um2 (signoff's LVS area), 14,120 um2 more than before, most of it the
 wider driver. The function bench at tt on the whole converter read a valley of 1.3487 V (65 s of
