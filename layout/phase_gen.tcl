@@ -20,12 +20,15 @@ set row {
     xdelay1b   dlygate4sd3_1 1
     xdelay1a   dlygate4sd3_1 1
     tap_5      tapvpwrvgnd_1 0
+    xblock1    nand2b_1      0
+    tap_6      tapvpwrvgnd_1 0
 }
 
 # port x, um from the left edge
 # A port moved off its cell pin jogs on met2 just inside the edge, so it must stay clear of
 # the neighbouring ports' routes. ph1 and ph2 stay mirrored about the row centre (16.10 um).
 set pin_x(en)     23.475
+set pin_x(sel_ref) 34.73
 set pin_x(pulse)  8.725
 set pin_x(coarse) 15.165
 set pin_x(ph1)    14.030
@@ -35,7 +38,7 @@ set pin_x(ph2)    18.170
 # cell widths and pin access points (x in the unmirrored cell), um
 array set width {
     tapvpwrvgnd_1 0.46 inv_1 1.38 inv_2 1.38 nor3_1 1.84
-    dlygate4sd3_1 3.68 dlygate4sd1_1 3.22
+    dlygate4sd3_1 3.68 dlygate4sd1_1 3.22 nand2b_1 2.30
 }
 array set access {
     inv_1,A 0.445 inv_1,Y 0.905
@@ -43,6 +46,7 @@ array set access {
     nor3_1,A 1.615 nor3_1,B 0.695 nor3_1,C 0.235 nor3_1,Y 0.235
     dlygate4sd3_1,A 0.23 dlygate4sd3_1,X 3.47
     dlygate4sd1_1,A 0.225 dlygate4sd1_1,X 2.615
+    nand2b_1,A_N 0.235 nand2b_1,B 0.695 nand2b_1,Y 2.07
 }
 
 # row and routing grid, um
@@ -164,14 +168,36 @@ foreach {gate first second} {xgate1 xbuf1a xbuf1b xgate2 xbuf2a xbuf2b} {
 # soft_b
 link [list [at xsoft_a Y] $mid [at xsoft_b A] $mid]
 
-# en_b
-set taps [list [at xgate1 C] $mid [at xgate2 B] $high [at xen_inv Y] $mid]
-foreach {x y} $taps {
-    stack $x $y
-    run metal2 0.26 [list $x $y $x $track(enable)]
-    via2 $x $track(enable)
-}
-run metal3 0.34 [list [at xgate1 C] $track(enable) [at xen_inv Y] $track(enable)]
+# en_b to the second gate, under the late1 link
+link [list [at xgate2 B] $high [at xgate2 B] $low [at xen_inv Y] $low [at xen_inv Y] $mid]
+
+# Block1 to the first gate. The gate sits past the delay line, so that the ph1 route keeps its
+# length, and block1 runs on the pulse track's level under the delay line: on the enable track
+# it added 0.55 fF to ph1 and 2 ps to the decision path.
+set x1 [at xgate1 C]
+set x2 [at xblock1 Y]
+set x_turn 21.6
+stack $x1 $mid
+run metal2 0.26 [list $x1 $mid $x1 $track(enable)]
+via2 $x1 $track(enable)
+stack $x2 $mid
+run metal2 0.26 [list $x2 $mid $x2 $track(pulse)]
+via2 $x2 $track(pulse)
+run metal3 0.34 [list $x1 $track(enable) $x_turn $track(enable) $x_turn $track(pulse) $x2 $track(pulse)]
+
+# en into the block gate, joining its own input on met2 under the block1 line
+set x [at xblock1 B]
+stack $x $mid
+run metal2 0.26 [list $x $mid $x $track(pulse) $pin_x(en) $track(pulse)]
+
+# sel_ref over the block gate on met3, down to its pin past the gate's output
+set x [at xblock1 A_N]
+stack $x $mid
+run metal2 0.26 [list $x $mid $x $track(ph2)]
+via2 $x $track(ph2)
+via2 $pin_x(sel_ref) $track(ph2)
+run metal3 0.34 [list $x $track(ph2) $pin_x(sel_ref) $track(ph2)]
+run metal2 0.26 [list $pin_x(sel_ref) $track(ph2) $pin_x(sel_ref) -$rail]
 
 # pulse to the second gate
 set x [at xgate2 C]
@@ -213,7 +239,7 @@ port make
 rect metal1 0 -$rail $right $rail
 label vss center metal1
 port make
-foreach port {en pulse coarse} {
+foreach port {en pulse coarse sel_ref} {
     rect metal2 [expr {$pin_x($port) - 0.13}] -$rail [expr {$pin_x($port) + 0.13}] 0.06
     label $port center metal2
     port make
