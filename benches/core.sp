@@ -1,12 +1,12 @@
 * core: dead time at the switch gates and the phase routes' added delay, pulsing every cycle
 .param vdd=3.3 vddl=1.8
 
-* input supply, board and package, shared by the stage and the drivers as at the macro's pin
+.include include/board_supply.spice
+
+* input supply through the board and package, shared by the stage and the drivers as at the
+* macro's pin, die vss through its own package leg
 vsource vsource 0 {vdd}
-cboard vsource board_esr 1u
-rboard_esr board_esr 0 10m
-rpackage vsource vin_package 0.1
-lpackage vin_package vin 2n
+xsupply vsource vin vss_die board_supply
 
 * logic supply
 vlogic vlogic 0 {vddl}
@@ -28,7 +28,7 @@ rout_source vout_source vout 0.5
 vdrive vin vin_drive 0
 bq_drive 0 q_drive i=i(vdrive)
 cq_drive q_drive 0 1
-xdut vin vin_drive vout 0 vddl en pulse coarse core
+xdut vin vin_drive vout vss_die vddl en pulse coarse core
 
 .ic v(xdut.ct)=1.35 v(xdut.cb)=0 v(q_drive)=0
 .tran 0.1n 240n 0 1n

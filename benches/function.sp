@@ -1,14 +1,12 @@
 * function: whole converter at code 16 and 0.5 mA, from enable near regulation
 .include ../circuits/autreg.spice
+.include include/board_supply.spice
 
 .param vdd=3.3 vddl=1.8
 
-* input supply, board and package
+* input supply through the board and package, die vss through its own package leg
 vsource vsource 0 {vdd}
-cboard vsource board_esr 1u
-rboard_esr board_esr 0 10m
-rpackage vsource vin_package 0.1
-lpackage vin_package vin 2n
+xsupply vsource vin vss_die board_supply
 
 * logic supply
 vlogic vlogic 0 {vddl}
@@ -36,15 +34,19 @@ vtrim trim_source 0 1.35
 rtrim trim_source trim_ref 100
 
 * load: 0.5 mA with a 10 ns edge after enable
-iload vout 0 pulse(0 0.5m 80n 10n 10n 1 2)
+iload vout vss_die pulse(0 0.5m 80n 10n 10n 1 2)
 
-xdut vin vout 0 vddl clk en vref trim_ref sel_ref t4 t3 t2 t1 t0 decision autreg
+xdut vin vout vss_die vddl clk en vref trim_ref sel_ref t4 t3 t2 t1 t0 decision autreg
 
 * start near regulation with the flying capacitor across the output, so that the stage must
 * carry the load from the first clocks on
 .ic v(vout)=1.36 v(xdut.xcore.ct)=1.36 v(xdut.xcore.cb)=0
 
 .tran 0.1n 1.6u 0 2n
-.meas tran valley_v min v(vout) from=0.8u to=1.6u
-.meas tran peak_v max v(vout) from=0.8u to=1.6u
+.control
+run
+let vout_die = v(vout) - v(vss_die)
+meas tran valley_v min vout_die from=0.8u to=1.6u
+meas tran peak_v max vout_die from=0.8u to=1.6u
+.endc
 .end

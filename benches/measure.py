@@ -86,6 +86,15 @@ def valleys(time, vout, pulses, before, after):
     return np.array(times), np.array(values)
 
 
+def peak_to_peak(time, signal, start, stop):
+    """Highest less lowest value of signal over [start, stop]."""
+    part = window_slice(time, start, stop)
+    inside = signal[part]
+    if len(inside) < 2 or not np.all(np.isfinite(inside)):
+        raise MeasureError(f"no finite signal to span between {start:g} and {stop:g} s")
+    return float(inside.max() - inside.min())
+
+
 def pulses_inside(pulses, start, stop, least=3):
     inside = pulses[(pulses >= start) & (pulses <= stop)]
     if len(inside) < least:

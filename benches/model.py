@@ -385,9 +385,9 @@ def transistors(folder, vdd, temp, vddl, parts):
     pulses = measure.rising_edges(time, measure.vector(vectors, regulation.GATE), 0.5 * vdd)
     steady = measure.pulses_inside(pulses, STEADY_FROM, STOP, least=3)
     _, efficiency = regulation.steady_efficiency(vectors, steady[0], steady[-1])
-    vout = measure.vector(vectors, "v(vout)")
+    vout = regulation.die_voltage(vectors, "v(vout)")
     _, valleys = measure.valleys(time, vout, steady, 20e-9, 5e-9)
-    die_vin = measure.vector(vectors, "v(vin)")
+    die_vin = regulation.die_voltage(vectors, "v(vin)")
     window = measure.window_slice(time, steady[0], steady[-1])
     return code, {"transistor_efficiency_pct": efficiency,
                   "transistor_pulse_rate_mhz": 1e-6 * (len(steady) - 1) / (steady[-1] - steady[0]),

@@ -1,14 +1,12 @@
 * no_load: both supplies over one whole skip period, no load current
 .include ../circuits/autreg.spice
+.include include/board_supply.spice
 
 .param vdd=3.3 vddl=1.8
 
-* input supply, board and package
+* input supply through the board and package, die vss through its own package leg
 vsource vsource 0 {vdd}
-cboard vsource board_esr 1u
-rboard_esr board_esr 0 10m
-rpackage vsource vin_package 0.1
-lpackage vin_package vin 2n
+xsupply vsource vin_pin vss_die board_supply
 
 * logic supply
 vlogic vlogic 0 {vddl}
@@ -37,7 +35,7 @@ rreference reference vref 10k
 vtrim trim_source 0 1.35
 rtrim trim_source trim_ref 100
 
-xdut vin vout 0 vddl clk en vref trim_ref sel_ref t4 t3 t2 t1 t0 decision autreg
+xdut vin vout vss_die vddl clk en vref trim_ref sel_ref t4 t3 t2 t1 t0 decision autreg
 
 * start just under the code-16 threshold, so the first clock pulses and the skip period follows;
 * 18 us holds the skip period (14.2 us at tt in the whole sign-off run of commit 2da81fb, 13.6 us
@@ -45,11 +43,12 @@ xdut vin vout 0 vddl clk en vref trim_ref sel_ref t4 t3 t2 t1 t0 decision autreg
 * missing
 .ic v(vout)=1.345 v(xdut.xcore.ct)=1.345 v(xdut.xcore.cb)=0
 
-* energy integrated by the simulator's own method, since the trapezoid rule on saved current
-* spikes is biased under the damped integration
-be_input 0 e_input i=v(vin)*i(lpackage)
+* energy at the die's pins, integrated by the simulator's own method, since the trapezoid rule on
+* saved current spikes is biased under the damped integration
+vinput vin_pin vin 0
+be_input 0 e_input i=(v(vin)-v(vss_die))*i(vinput)
 ce_input e_input 0 1
-be_logic 0 e_logic i=v(vddl)*i(llogic)
+be_logic 0 e_logic i=(v(vddl)-v(vss_die))*i(llogic)
 ce_logic e_logic 0 1
 .ic v(e_input)=0 v(e_logic)=0
 

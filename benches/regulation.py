@@ -25,6 +25,9 @@ SAME_SAMPLE = 2e-4
 GATE = "v(xdut.xcore.g2)"
 BOTTOM_PLATE = "v(xdut.xcore.cb)"
 SOFT = "v(xdut.coarse)"
+DIE_VSS = "v(vss_die)"
+PACKAGE_CURRENT = "i(l.xsupply.lpackage)"
+SUPPLY = ROOT / "benches/include/board_supply.spice"
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|no such vector|"
                     r"unable to open|cannot open|could not find|mismatched xspice", re.I | re.M)
 
@@ -156,48 +159,47 @@ def run_deck(plan, vdd, temp, vddl, code, header, netlist, logic, top):
 .include "{top}"
 {logic}
 {sources(vddl, 0, vddl, code)}
-* input supply, board and package
-vsource vsource 0 {vdd}
-cboard vsource board_esr 1u
-rboard_esr board_esr 0 10m
-rpackage vsource vin_package 0.1
-lpackage vin_package vin 2n
+.include "{SUPPLY}"
 
-* load through a sense source
+* input supply through the board and package, die vss through its own package leg
+vsource vsource 0 {vdd}
+xsupply vsource vin vss_die board_supply
+
+* load through a sense source, back to the die's vss
 vsense vout load 0
-iload load 0 pwl({pwl(plan["load"])})
+iload load vss_die pwl({pwl(plan["load"])})
 
 * power stage, drivers, delivered current and divider on their own sense sources
 vstage vin vin_stage 0
 vdrive vin vin_drive 0
 vdeliver vout_stage vout 0
 vdivider vout vout_divider 0
-xdut vin_stage vout 0 vddl clk en vref trim_ref sel_ref t4 t3 t2 t1 t0 decision vin_drive vout_stage vout_divider autreg
+xdut vin_stage vout vss_die vddl clk en vref trim_ref sel_ref t4 t3 t2 t1 t0 decision vin_drive vout_stage vout_divider autreg
 .ic v(vout)={initial} v(xdut.xcore.ct)={initial} {BOTTOM_PLATE}=0
 
-* Charge and energy integrated by the simulator's own method: the trapezoid rule on the saved
-* current spikes reads up to four points of efficiency low under the damped integration. The
-* useful output is what the stage delivers less the divider's share, which counts the charge
-* left on the output capacitor between the window's ends.
+* Charge and energy at the die's pins, integrated by the simulator's own method: the trapezoid
+* rule on the saved current spikes reads up to four points of efficiency low under the damped
+* integration. The useful output is what the stage delivers less the divider's share, which
+* counts the charge left on the output capacitor between the window's ends.
 bq_stage 0 q_stage i=i(vstage)
 cq_stage q_stage 0 1
 bq_drive 0 q_drive i=i(vdrive)
 cq_drive q_drive 0 1
 bq_deliver 0 q_deliver i=i(vdeliver)
 cq_deliver q_deliver 0 1
-be_stage 0 e_stage i=v(vin)*i(vstage)
+be_stage 0 e_stage i=(v(vin)-v(vss_die))*i(vstage)
 ce_stage e_stage 0 1
-be_drive 0 e_drive i=v(vin)*i(vdrive)
+be_drive 0 e_drive i=(v(vin)-v(vss_die))*i(vdrive)
 ce_drive e_drive 0 1
-be_logic 0 e_logic i=v(vddl)*i(llogic)
+be_logic 0 e_logic i=(v(vddl)-v(vss_die))*i(llogic)
 ce_logic e_logic 0 1
-be_deliver 0 e_deliver i=v(vout)*i(vdeliver)
+be_deliver 0 e_deliver i=(v(vout)-v(vss_die))*i(vdeliver)
 ce_deliver e_deliver 0 1
-be_divider 0 e_divider i=v(vout)*i(vdivider)
+be_divider 0 e_divider i=(v(vout)-v(vss_die))*i(vdivider)
 ce_divider e_divider 0 1
 .ic v(q_stage)=0 v(q_drive)=0 v(q_deliver)=0 v(e_stage)=0 v(e_drive)=0 v(e_logic)=0 v(e_deliver)=0 v(e_divider)=0
 
-.save v(vout) v(vin) i(lpackage) i(vsense) v(vddl) {GATE} {BOTTOM_PLATE} v(en) {SOFT} v(xdut.tap) v(xdut.xdivider.top)
+.save v(vout) v(vin) {DIE_VSS} {PACKAGE_CURRENT} i(vsense) v(vddl) {GATE} {BOTTOM_PLATE} v(en) {SOFT} v(xdut.tap) v(xdut.xdivider.top)
 .save v(q_stage) v(q_drive) v(q_deliver) v(e_stage) v(e_drive) v(e_logic) v(e_deliver) v(e_divider)
 .control
 set filetype=binary
@@ -235,9 +237,15 @@ def steady_efficiency(vectors, start, stop):
     return grown, measure.efficiency(useful, [grown["e_stage"], grown["e_drive"], grown["e_logic"]])
 
 
+def die_voltage(vectors, name):
+    """A node against the die's vss, which moves on its own package leg."""
+    return measure.vector(vectors, name) - measure.vector(vectors, DIE_VSS)
+
+
 def figures(vectors, plan, vdd):
     time = measure.vector(vectors, "time")
-    vout = measure.vector(vectors, "v(vout)")
+    vout = die_voltage(vectors, "v(vout)")
+    vin = die_voltage(vectors, "v(vin)")
     gate = measure.vector(vectors, GATE)
     enable = measure.vector(vectors, "v(en)")
     vddl_pin = measure.vector(vectors, "v(vddl)")
@@ -259,10 +267,11 @@ def figures(vectors, plan, vdd):
     grown, result["efficiency_pct"] = steady_efficiency(vectors, heavy[0], heavy[-1])
     result["pulse_rate_1ma_mhz"] = 1e-6 * count / span
     lows, ripples = [heavy_valleys], [measure.pulse_ripple(time, vout, heavy, lead, lag)]
+    result["vin_swing_v"] = measure.peak_to_peak(time, vin, start, stop)
 
     # loss budget at 1 mA
     if plan["step_at"]:
-        vin_mean = measure.energy(time, measure.vector(vectors, "v(vin)"), heavy[0], heavy[-1]) / span
+        vin_mean = measure.energy(time, vin, heavy[0], heavy[-1]) / span
         half = 0.5 * grown["q_deliver"]
         result["stage_charge_pc"] = 1e12 * grown["q_stage"] / count
         result["transfer_charge_pc"] = 1e12 * half / count
@@ -327,8 +336,8 @@ def figures(vectors, plan, vdd):
         start_times, start_valleys = measure.valleys(time, vout, np.concatenate((first, heavy)), lead, lag)
         result["startup_us"] = 1e6 * measure.settle_time(start_times, start_valleys, VALLEY_FLOOR, enabled[0])
         window = measure.window_slice(time, enabled[0], enabled[0] + 2e-6)
-        result["startup_peak_ma"] = 1e3 * float(np.abs(measure.vector(vectors, "i(lpackage)")[window]).max())
-    result["cb_min_v"] = float(measure.vector(vectors, BOTTOM_PLATE)[time >= enabled[0]].min())
+        result["startup_peak_ma"] = 1e3 * float(np.abs(measure.vector(vectors, PACKAGE_CURRENT)[window]).max())
+    result["cb_min_v"] = float(die_voltage(vectors, BOTTOM_PLATE)[time >= enabled[0]].min())
 
     # end of the phase-2 drive limit after a start from 0 V; a run from near regulation has none
     if plan["step_at"]:

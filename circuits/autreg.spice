@@ -6,6 +6,7 @@ xcomparator vddl vss clk tap vref pulse decision comparator
 xcoarse vddl vss clk coarse_tap vref coarse coarse
 xcore vin vin vout vss vddl en pulse coarse core
 xcout vout vss output_cap
+xdecap vin vss vin_decap
 
 * estimated wire loads between blocks
 cwire_tap tap vss 5f

@@ -88,6 +88,23 @@ def test_pulse_ripple_takes_lower_valley():
     assert measure.pulse_ripple(time, vout, pulses, 20e-9, 3e-9) == pytest.approx(0.12, abs=1e-3)
 
 
+@pytest.mark.parametrize("phase", [0.0, np.pi])
+def test_peak_to_peak_known(phase):
+    time = np.linspace(0, 1e-6, 10001)
+    ring = 3.3 + 0.1 * np.sin(2 * np.pi * time / 0.1e-6 + phase) + np.where(time < 0.2e-6, 0.4, 0.0)
+    ring[np.argmin(np.abs(time - 0.7e-6))] -= 0.2
+    assert measure.peak_to_peak(time, ring, 0.25e-6, 0.95e-6) == pytest.approx(0.3, abs=1e-3)
+    assert measure.peak_to_peak(time, ring, 0.0, 1e-6) == pytest.approx(0.7, abs=1e-3)
+
+
+def test_peak_to_peak_bad_input_fails():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.peak_to_peak(time, time, 0.5e-6, 2e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.peak_to_peak(time, np.full_like(time, np.nan), 0, 1e-6)
+
+
 def test_too_few_pulses_fails():
     time, vout, pulses = linear_valleys([1.35, 1.35, 1.35])
     with pytest.raises(measure.MeasureError):

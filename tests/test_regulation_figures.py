@@ -23,7 +23,8 @@ def pulse_train(ramp=(1.34,)):
     return pulses
 
 
-def synthetic(efficiency=0.7, vdd=3.3, ramp=(1.34,), plan=regulation.FULL, train=None, clock_pj=1.0, pulse_pj=3.0):
+def synthetic(efficiency=0.7, vdd=3.3, ramp=(1.34,), plan=regulation.FULL, train=None, clock_pj=1.0, pulse_pj=3.0,
+              ground=None):
     time = np.arange(0, plan["stop"] + STEP / 2, STEP)
     vout = np.zeros_like(time)
     gate = np.zeros_like(time)
@@ -36,6 +37,12 @@ def synthetic(efficiency=0.7, vdd=3.3, ramp=(1.34,), plan=regulation.FULL, train
         gate[part] = np.where(phase < 20e-9, vdd, 0.0)
     load = np.interp(time, *zip(*plan["load"])) * 1e-3
     vin = np.full_like(time, vdd)
+    # die vin dips 0.12 V below and rings 0.07 V above the input in the steady 1 mA window, and
+    # dips 0.5 V at start-up, outside it
+    start, stop = plan["steady_1ma"]
+    vin[np.argmin(np.abs(time - (start + 0.3e-6)))] -= 0.12
+    vin[np.argmin(np.abs(time - (start + 0.5e-6)))] += 0.07
+    vin[np.argmin(np.abs(time - 0.3e-6))] -= 0.5
 
     # integrators: the logic takes clock_pj every clock and pulse_pj at every pulse start, the
     # divider 10 uA, the output capacitor of 2.5 nF holds the rest of what the stage delivers, and
@@ -48,14 +55,18 @@ def synthetic(efficiency=0.7, vdd=3.3, ramp=(1.34,), plan=regulation.FULL, train
     useful = cumulative(vout * load) + stored
     divider = cumulative(vout * 10e-6)
     drawn = useful / efficiency - logic
+
+    # the die's vss moves on its package leg and every die node with it
+    ground = np.zeros_like(time) if ground is None else ground
     return {
-        "time": time, "v(vout)": vout, regulation.GATE: gate, "v(en)": np.where(time > ENABLE, 1.8, 0.0),
-        "v(vddl)": np.full_like(time, 1.8), "v(vin)": vin, "i(lpackage)": vout * load / (efficiency * vin),
+        "time": time, "v(vout)": vout + ground, "v(vss_die)": ground, regulation.GATE: gate,
+        "v(en)": np.where(time > ENABLE, 1.8, 0.0), "v(vddl)": np.full_like(time, 1.8), "v(vin)": vin + ground,
+        regulation.PACKAGE_CURRENT: vout * load / (efficiency * vin),
         "v(q_deliver)": cumulative(load + 10e-6) + 2.5e-9 * (vout - vout[0]),
         "v(e_deliver)": useful + divider, "v(e_divider)": divider, "v(e_logic)": logic,
         "v(e_stage)": 0.8 * drawn, "v(e_drive)": 0.2 * drawn,
         "v(q_stage)": 0.8 * drawn / vdd, "v(q_drive)": 0.2 * drawn / vdd,
-        regulation.BOTTOM_PLATE: np.where(time > 1e-6, -0.12, -0.25),
+        regulation.BOTTOM_PLATE: np.where(time > 1e-6, -0.12, -0.25) + ground,
         regulation.SOFT: np.where(time < 1.5e-6, 1.8, 0.0),
     }
 
@@ -72,6 +83,42 @@ def test_known_answer():
     assert result["soft_release_us"] == pytest.approx(1.5 - 0.19, abs=0.01)
     first_good = next(start for start, low in pulse_train() if low >= 1.32)
     assert result["startup_us"] == pytest.approx(1e6 * (first_good - ENABLE), abs=0.01)
+    assert result["vin_swing_v"] == pytest.approx(0.19, abs=1e-6)
+
+
+def test_figures_read_against_the_die_vss():
+    time = synthetic()["time"]
+    bounce = 0.2 * np.sin(2 * np.pi * time / 37e-9) + 0.05
+    still, moving = regulation.figures(synthetic(), regulation.FULL, 3.3), regulation.figures(synthetic(ground=bounce), regulation.FULL, 3.3)
+    for name in ("valley_min_v", "valley_max_v", "ripple_max_mv", "cb_min_v", "vin_swing_v", "undershoot_mv"):
+        assert moving[name] == pytest.approx(still[name], abs=1e-9), name
+
+
+@pytest.mark.parametrize("dip, peak", [(0.3e-6, 0.5e-6), (0.5e-6, 0.3e-6)])
+def test_vin_swing_either_order(dip, peak):
+    vectors = synthetic()
+    time, vin = vectors["time"], np.full_like(vectors["time"], 3.3)
+    start = regulation.FULL["steady_1ma"][0]
+    vin[np.argmin(np.abs(time - (start + dip)))] = 3.3 - 0.2
+    vin[np.argmin(np.abs(time - (start + peak)))] = 3.3 + 0.05
+    vectors["v(vin)"] = vin
+    assert regulation.figures(vectors, regulation.FULL, 3.3)["vin_swing_v"] == pytest.approx(0.25, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["v(vss_die)", "v(vin)"])
+def test_vin_swing_without_its_nodes_fails(name):
+    vectors = synthetic()
+    del vectors[name]
+    with pytest.raises(measure.MeasureError):
+        regulation.figures(vectors, regulation.FULL, 3.3)
+
+
+def test_vin_swing_garbled_fails():
+    vectors = synthetic()
+    vectors["v(vin)"] = vectors["v(vin)"].copy()
+    vectors["v(vin)"][vectors["time"] > 4e-6] = np.nan
+    with pytest.raises(measure.MeasureError):
+        regulation.figures(vectors, regulation.FULL, 3.3)
 
 
 def test_loss_budget_adds_up():
@@ -84,7 +131,7 @@ def test_loss_budget_adds_up():
     losses = sum(result[name] for name in ("loss_ratio_uw", "loss_stage_uw", "loss_driver_uw", "loss_logic_uw", "loss_divider_uw"))
     assert out / (out + losses) == pytest.approx(0.7, rel=1e-6)
     assert result["loss_divider_uw"] == pytest.approx(10e-6 * 1.385 * 1e6, rel=0.01)
-    assert result["driver_capacitance_pf"] == pytest.approx(result["driver_charge_pc"] / 3.3, rel=1e-6)
+    assert result["driver_capacitance_pf"] == pytest.approx(result["driver_charge_pc"] / 3.3, rel=1e-4)
     assert result["transfer_charge_pc"] == pytest.approx(0.5 * 1e12 * (1e-3 + 10e-6) * 200e-9, rel=0.02)
 
 
