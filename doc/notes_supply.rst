@@ -65,3 +65,43 @@ adds about 6 ohm (1 ohm for the six), which the quasi-static model leaves out, o
 
 The regulation bench prints vin_swing_v, the die's vin against vss_die, peak to peak, over its
 steady 1 mA window. The row vin_swing holds it to 0.3 V at both inputs and every corner.
+
+Simulation time with the supply network
+---------------------------------------
+
+The network costs the whole-converter benches about a tenth more CPU time. Iterations take as
+long as before, but the time step follows the package loops' ringing, so there are more time
+points, both accepted and rejected. The figures below come from pairs run side by side, so that
+both halves of a pair saw the same machine load.
+
+.. list-table:: Function bench at tt (ngspice alone, 1.6 us)
+   :header-rows: 1
+
+   * - supply
+     - iterations
+     - accepted time points
+     - rejected time points
+     - CPU time (s)
+   * - ideal source and package, vss on the bench ground
+     - 36,397
+     - 6,562
+     - 2,801
+     - 126.9
+   * - board network and vss leg, no decoupling
+     - 42,123
+     - 8,035
+     - 3,566
+     - (run with the next row)
+   * - old supply with vin_decap
+     - 35,796
+     - 6,396
+     - 2,749
+     - (run with the row above)
+   * - board network, vss leg and vin_decap
+     - 39,609
+     - 7,352
+     - 3,365
+     - 132.6
+
+The regulation bench at tt and 3.0 V took 553 s of CPU time before and 619 s after (12% more),
+run side by side through `signoff sim`.
