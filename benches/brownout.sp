@@ -1,19 +1,12 @@
 * brownout: vddl down to 0 and back with en high and a request every cycle, then vin down to 0.9 V and back
 .param vdd=3.3 vddl=1.8
+.include include/board_supply.spice
 
-* input supply, board and package
+* input supply through the board and package, die vss through its own package leg, and the die's
+* vin decoupling as in the macro
 vsource vsource 0 pwl(0 {vdd} 3.8u {vdd} 4.4u 0.9 4.6u 0.9 5.2u {vdd})
-rboard_feed vsource board_feed 50m
-lboard_feed board_feed board 10n
-cboard board board_esr 1u
-rboard_esr board_esr board_esl 10m
-lboard_esl board_esl 0 1n
-rpackage board vin_package 0.1
-lpackage vin_package vin 2n
-
-* die ground
-rground vss ground_package 0.1
-lground ground_package 0 2n
+xsupply vsource vin vss board_supply
+xdecap vin vss vin_decap
 
 * Logic supply, ramped at 0.3 V/us through the trip windows (1.6 to 1.2 V down, 1.3 to 1.65 V
 * up) and faster outside them. The detector lags a ramp by its node capacitance over its

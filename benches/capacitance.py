@@ -66,7 +66,7 @@ vcoarse coarse 0 0
 * the plates at their phase-2 levels, the flying capacitor across vout
 vprobe_ct ct 0 dc 1.35 ac 0
 vprobe_cb cb 0 dc 0 ac 0
-xdut vin vin vout 0 vddl en pulse coarse {" ".join(GATES)} {" ".join(PLATES)} core_probe
+xdut vin vin vout 0 vddl en pulse coarse 0 ready {" ".join(GATES)} {" ".join(PLATES)} core_probe
 .control
 op
 {chr(10).join(runs)}

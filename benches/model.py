@@ -78,7 +78,7 @@ vcoarse coarse 0 0
 * plates forced a switch drop away from the rail that each phase joins them to
 vtop ct 0 dc {vdd - SWITCH_DROP:g} ac 0
 vbottom cb 0 dc {VOUT + SWITCH_DROP:g} ac 0
-xdut vin vin vout 0 vddl en pulse coarse g1 g2 g3 g3s g4 ct cb core_probe
+xdut vin vin vout 0 vddl en pulse coarse 0 ready g1 g2 g3 g3s g4 ct cb core_probe
 
 * output capacitor
 vcap cap 0 dc {VOUT} ac 0
@@ -252,7 +252,7 @@ vout_source vout_source 0 {VOUT}
 rout_source vout_source vout 0.5
 vstage vin vin_stage 0
 vdrive vin vin_drive 0
-xdut vin_stage vin_drive vout 0 vddl en pulse coarse core
+xdut vin_stage vin_drive vout 0 vddl en pulse coarse 0 ready core
 
 bq_stage 0 q_stage i=i(vstage)
 cq_stage q_stage 0 1
@@ -386,9 +386,9 @@ def transistors(folder, vdd, temp, vddl, parts):
     pulses = measure.rising_edges(time, measure.vector(vectors, regulation.GATE), 0.5 * vdd)
     steady = measure.pulses_inside(pulses, STEADY_FROM, STOP, least=3)
     _, efficiency = regulation.steady_efficiency(vectors, steady[0], steady[-1])
-    vout = measure.vector(vectors, "v(vout)")
+    vout = regulation.die_voltage(vectors, "v(vout)")
     _, valleys = measure.valleys(time, vout, steady, 20e-9, 5e-9)
-    die_vin = measure.vector(vectors, "v(vin)")
+    die_vin = regulation.die_voltage(vectors, "v(vin)")
     window = measure.window_slice(time, steady[0], steady[-1])
     return code, {"transistor_efficiency_pct": efficiency,
                   "transistor_pulse_rate_mhz": 1e-6 * (len(steady) - 1) / (steady[-1] - steady[0]),

@@ -19,6 +19,9 @@ RTL = ROOT / "rtl/autreg_trim.sv"
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 INCLUDE = ".include ../circuits/autreg.spice"
+# the board and package network, the only other file that the deck may read
+SUPPLY_INCLUDE = ".include include/board_supply.spice"
+SUPPLY = ROOT / "benches/include/board_supply.spice"
 PARAMS = re.compile(r"^\.param vdd=\S+ vddl=\S+$")
 
 # reset until 100 ns, then idle; the window holds 14 whole clock periods
@@ -46,11 +49,16 @@ def converter_deck(text, header, netlist, vdd, vddl):
         raise SystemExit(f"no_load: {DECK.name} has {len(includes)} lines '{INCLUDE}', not one")
     if len(params) != 1:
         raise SystemExit(f"no_load: {DECK.name} has {len(params)} lines '.param vdd=... vddl=...', not one")
+    supplies = [index for index, line in enumerate(lines) if line.strip() == SUPPLY_INCLUDE]
+    if len(supplies) > 1:
+        raise SystemExit(f"no_load: {DECK.name} has {len(supplies)} lines '{SUPPLY_INCLUDE}', not one")
     others = [line.strip() for index, line in enumerate(lines)
-              if re.match(r"\.(include|inc|lib)\b", line.strip(), re.I) and index not in includes]
+              if re.match(r"\.(include|inc|lib)\b", line.strip(), re.I) and index not in includes + supplies]
     if others:
         raise SystemExit(f"no_load: {DECK.name} reads other files ({'; '.join(others)})")
     lines[includes[0]] = "\n".join(f'.include "{path}"' for path in (header, netlist, TOP))
+    for index in supplies:
+        lines[index] = f'.include "{SUPPLY}"'
     lines[params[0]] = f".param vdd={vdd:g} vddl={vddl:g}"
     return "\n".join(lines)
 

@@ -32,7 +32,7 @@ xdelay2b d2 vss vss vddl vddl late2 sky130_fd_sc_hd__dlygate4sd3_1
 * The coarse comparator's latched decision is high while the output is below the coarse
 * threshold, from enable and after every event that pulls the output down. Soft then holds
 * the main s3 off, so that a flying capacitor charged far above vout can't pull cb under
-* -0.3 V through s4. The decision is taken at the rising clock edge, before phase 2 starts.
+* -0.3 V through s4. The coarse comparator decides at the falling clock edge, just before phase 2 starts.
 xsoft_a coarse vss vss vddl vddl soft_b sky130_fd_sc_hd__inv_1
 xsoft_b soft_b vss vss vddl vddl soft sky130_fd_sc_hd__inv_2
 .ends phase_gen

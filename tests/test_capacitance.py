@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import capacitance  # noqa: E402
 
 CORE = """* a stand-in core of plain capacitors
-.subckt core vin vdrive vout vss vddl en pulse coarse
+.subckt core vin vdrive vout vss vddl en pulse coarse sel_ref ready
 cg1 g1 vss 1p
 cg2 g2 vss 2p
 cg3 g3 vss 0.5p

@@ -38,7 +38,17 @@ def test_converter_deck_known_answer():
 def test_project_deck_is_accepted():
     text = no_load.converter_deck(no_load.DECK.read_text(), "h.spice", "n.spice", 3.3, 1.8)
     assert f'.include "{no_load.TOP}"' in text
+    assert f'.include "{no_load.SUPPLY}"' in text
+    assert "include/board_supply.spice\n" not in text.replace(str(no_load.SUPPLY), "")
     assert ".param vdd=3.3 vddl=1.8" in text
+
+
+def test_supply_include_is_made_absolute():
+    text = DECK.replace("\n.param", "\n.include include/board_supply.spice\n.param")
+    lines = deck(text).split("\n")
+    assert f'.include "{no_load.SUPPLY}"' in lines
+    assert ".include include/board_supply.spice" not in lines
+    assert no_load.SUPPLY.is_file()
 
 
 @pytest.mark.parametrize("changed", [
@@ -49,6 +59,9 @@ def test_project_deck_is_accepted():
     DECK.replace(".param vdd=3.3 vddl=1.8", ".param vdd=3.3"),
     DECK.replace(".param vdd=3.3 vddl=1.8", ".param vdd=3.3 vddl=1.8 vref=0.9"),
     DECK.replace(".param vdd=3.3 vddl=1.8", ".param vdd=3.3 vddl=1.8\n.include ../circuits/divider.spice"),
+    DECK.replace(".param vdd=3.3 vddl=1.8", ".param vdd=3.3 vddl=1.8\n.include include/board_supply.spice\n"
+                 ".include include/board_supply.spice"),
+    DECK.replace(".param vdd=3.3 vddl=1.8", ".param vdd=3.3 vddl=1.8\n.include include/other_supply.spice"),
 ])
 def test_changed_deck_fails(changed):
     with pytest.raises(SystemExit):
