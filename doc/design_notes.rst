@@ -707,3 +707,482 @@ Smaller faults in the new benches
 - The trim logic's own testbench printed failure times with ``%0t`` under a 1 ps precision,
   labelled as nanoseconds, so every time read 1,000 times too large. It now sets
   ``$timeformat`` to whole nanoseconds.
+
+Logic-rail brown-out
+--------------------
+
+Hold-off
+~~~~~~~~
+
+The gate driver holds every switch off (g1 at vin, the other gates at 0) while vddl is too low for
+its level shifters. The shifters pull their outputs down with 8 um thick-oxide nfets driven from
+vddl against 2 um cross-coupled pfets on vin, so their limit is a ratio of thick-oxide devices
+that moves with process, temperature and vin. The detector is built the same way: a pull-down of
+two 0.42/4 um nfets with their gates on vddl against a chain of 0.42 um pfets fully on from vin
+(14, 6 and 20 um long). The ratio is weaker than the shifters', so the detector trips first. While
+the switches are held, a short pfet shorts the 6 um segment of the chain, which raises the release
+point by 50 to 63 mV, so a slow ramp or a noisy vddl does not make the hold chatter. The detector
+draws 0.47 to 1.37 uA from vin with vddl valid (ss_hot at 3.0 V to ff_cold at 3.6 V).
+
+The level shifters keep every dead time at the switch gates at 1 ns or more down to the vddl
+levels in the table below (the core schematic with a phase request every cycle while vddl steps
+down by 25 mV every 100 ns). At ss_cold they fail at the next step; at the other corners the
+former hold-off took over at the next step, so their own limit lies lower still. The trip points
+are static values of the detector and hold buffer alone, from a vddl triangle of 20 us each way.
+
+=======  ====  ==================  =============  =============  ==========  ==============
+corner   vin   shifters good to    falling trip   rising trip    hysteresis  current
+=======  ====  ==================  =============  =============  ==========  ==============
+ss_cold  3.0   1.300 V             1.396 V        1.449 V        52 mV       0.66 uA
+ss_cold  3.6   1.325 V             1.537 V        1.595 V        58 mV       1.09 uA
+ss_hot   3.0   1.150 V             1.299 V        1.357 V        58 mV       0.47 uA
+ss_hot   3.6   1.175 V             1.446 V        1.509 V        63 mV       0.75 uA
+tt       3.0   1.125 V             1.309 V        1.364 V        55 mV       0.61 uA
+tt       3.6   1.175 V             1.450 V        1.509 V        59 mV       0.97 uA
+ff_cold  3.0   1.175 V             1.327 V        1.377 V        50 mV       0.85 uA
+ff_cold  3.6   1.200 V             1.461 V        1.517 V        56 mV       1.37 uA
+=======  ====  ==================  =============  =============  ==========  ==============
+
+The smallest margin of the falling trip over the shifters is 96 mV (ss_cold, 3.0 V), and the
+highest release point leaves 115 mV below the lowest valid vddl of 1.71 V (ss_cold, 3.6 V). Both
+trips rise with vin by about 140 mV from 3.0 to 3.6 V, against 25 mV for the shifters, probably
+because the long pfets of the chain are less velocity-saturated than the shifters' 0.5 um pfets.
+That spread is what sets the sizes: a higher trip would leave too little release margin at 3.6 V.
+
+The detector node is slow, because a fraction of a microamp charges its capacitance, much of it
+the channels of the long pfets. On the extracted core at ss_cold and 3.0 V the brownout bench read
+the falling trip at 1.304 V with vddl falling at 1 V/us and at 1.350 V at 0.3 V/us, against 1.396
+V static. A vddl that collapses faster than about 1 V/us can therefore pass the shifters' limit
+before the hold engages.
+
+ready
+~~~~~
+
+The detector's state leaves the gate driver and the core on the pin ready, high when vddl is good.
+Two thick-oxide nfets take the vin-level signals: one passes vddl onto the input of a
+sky130_fd_sc_hd__buf_2 while detect_b is high, the other pulls that input to ground while the hold
+is on, and a 0.42/20 um nfet on vddl keeps it low when vin is missing. ready is therefore also low
+while vin is below about vddl plus one threshold (1.8 V of vin at ss_cold and 1.71 V of vddl on
+the schematic), because the pass device then has no gate drive. The top level autreg brings ready
+out as its last port.
+
+Phase 1 blocked by sel_ref
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+While sel_ref is high the phase generator gives no phase 1. A sky130_fd_sc_hd__nand2b_1 makes
+block1, high when sel_ref is high or en is low, and it takes the place of en_b at the first phase
+gate's static input. The pulse path is unchanged. The cell sits past the far delay line, so the
+ph1 route keeps its length. block1 runs on the met3 track that en_b used as far as the second
+phase gate and then on the pulse track's level under the delay line, and en_b reaches the second
+phase gate on met1. The decision to phase-1 delay is 1.9984 ns at ss_hot against 1.9967 ns before
+(signoff runs of signoff/phase_gen.toml), and the extraction gives ph1 0.09 fF more than before.
+With block1 on the enable track all the way it read 1.9990 ns, because the track added 0.55 fF of
+coupling to ph1 at the delay line's input.
+
+Supply wiring of the core
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The driver's ground straps (met3, 1 um wide, one at each column) now meet a 16 um met4 bus over
+the driver through via arrays, and the bus rises on an 8 um met4 strap to the power stage's ground
+plate, where the core's vss pin is. The driver's supply straps meet an 8 um met5 bus through met4
+pads with via3 and via4 arrays, and the core's vdrive pin lies on that bus under the stage's vin
+pin. The phase generator's rails leave its left edge on widened met1 and go up via arrays: the
+ground to met4 and on to the ground bus, the logic rail to met3, where the core's vddl pin is, and
+on met4 and 2 um met2 to the driver's logic rail. Inside the driver each strap now meets its 1 um
+rails through four via1 and four via2 cuts instead of two single stacks.
+
+Resistances are from the script's geometry with the sheet and contact resistances of the
+extraction section of $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech: 0.125 ohm per square for
+met1 and met2, 0.047 for met3 and met4, 0.029 for met5, and 4.5, 3.41, 3.41 and 0.38 ohm per via1,
+via2, via3 and via4 cut. Cut counts are from the written GDS. Each path runs from the pin to the
+farthest strap or to the block's rail end.
+
+=================  ===============================================  ==========  ====
+path               segment                                          cuts        ohm
+=================  ===============================================  ==========  ====
+driver ground      met4 riser, 8 um wide, 31 um                                 0.18
+driver ground      met4 bus, 16 um wide, 194 um to the far strap                0.57
+driver ground      via3 onto the strap                              39 cuts     0.09
+driver ground      total, against about 21 ohm before                           0.84
+driver supply      met5 bus, 8 um wide, 154 um to the far strap                 0.56
+driver supply      via4 onto the met4 pad                           8 cuts      0.05
+driver supply      met4 pad, 4 by 8 um                                          0.05
+driver supply      via3 onto the strap                              19 cuts     0.18
+driver supply      total, against about 28 ohm before on 1 um met1              0.83
+phase gen. ground  met1 rail end, 2.24 um wide, 3.7 um                          0.20
+phase gen. ground  via1, via2 and via3 up to met4                   55, 36, 36  0.27
+phase gen. ground  met4 riser, 4 um wide, 23 um                                 0.27
+phase gen. ground  met4 bus, 16 um wide, 91 um                                  0.27
+phase gen. ground  met4 riser to the pin                                        0.18
+phase gen. ground  total, against about 30 ohm before                           1.19
+phase gen. vddl    met1 rail end, 2.28 um wide, 11.7 um                         0.64
+phase gen. vddl    via1 and via2 to the met3 pin                    88, 54      0.11
+phase gen. vddl    total, against about 30 ohm before                           0.75
+driver logic rail  met4, 3 um wide, 96 um                                       1.50
+driver logic rail  via2 and via3 at the join                        36, 36      0.19
+driver logic rail  met2, 2 um wide, 12 um                                       0.75
+driver logic rail  via1 onto the driver's rail                      10 cuts     0.45
+driver logic rail  total                                                        2.89
+inside the driver  strap to a 1 um rail, via1 and via2              4, 4        1.98
+=================  ===============================================  ==========  ====
+
+A capacitance-only extraction does not see these resistances, and no resistance extraction of the
+core was run for this change.
+
+Decoupling capacitor
+~~~~~~~~~~~~~~~~~~~~
+
+A thick-oxide MOS capacitor (nfet_g5v0d10v5, 200 um by 4 um in eight fingers, gate on vin, source,
+drain and body on ground) fills the free corner left of the driver's rails. It measures 2.36 pF at
+3.0 V (ac, tt; 2.36 to 2.38 pF at ss_cold and ff_cold), over four times the largest gate that one
+edge charges from vin (g2, 0.58 pF), so that the edge current comes from beside the drivers rather
+than through the supply bus.
+
+Brownout bench
+~~~~~~~~~~~~~~
+
+benches/brownout.sp runs the core with its output capacitor and a 1 mA load. en is high and a
+phase request comes every cycle from a sky130_fd_sc_hd__buf_2 on the tester's own rail, which
+stays at vddl's nominal value. coarse follows the output against 1.27 V, so that the restart after
+a brownout runs the phase-2 limit as the coarse comparator would. vin comes through the board
+network, and the die's ground returns through 0.1 ohm and 2 nH. vddl falls from its corner value
+to 0 and comes back, ramped at 0.3 V/us through the trip windows (1.6 to 1.2 V down, 1.3 to 1.65 V
+up). Then, with vddl present, vin falls to 0.9 V and comes back.
+
+A switch counts as on while its gate-source voltage exceeds 0.7 V, with the source taken as the
+lower terminal of an nfet and the higher of a pfet. That is below the threshold of both
+thick-oxide devices at every corner (0.1 uA per square at 0.755 V for the nfet and 0.929 V for the
+pfet at ss_hot, the lowest). S1 carries exactly the stage's vin current and S4 the stage's vin and
+vout currents together, so the bench integrates the magnitude of those currents while both gates
+of a pair are on, and prints them as overlap_13_pc and overlap_24_pc. It also prints the vddl at
+which ready crosses half of vddl on the way down and up (trip_falling_v, trip_rising_v).
+
+The failing case
+~~~~~~~~~~~~~~~~
+
+The driver as it was, with the detector tripping at 1.105 V of vddl (ss_cold, 3.0 V, static),
+froze its channels in different phases when vddl fell slowly through the shifters' limit. The
+brownout bench on that circuit (the deck of this change with the core's former eight ports, the
+sel_ref buffer and the trip measures left out) at ss_cold and 3.0 V on the schematic, `signoff sim
+signoff/autreg.toml brownout --corner ss_cold --at vdd=3.0 --schematic`, read overlap_13_pc =
+3493.3 and overlap_24_pc = 6654.5 (128 s of analysis). All of it flowed while vddl fell. All four
+switches were first on together at 1.278 V of vddl and stayed so from 1.262 V down to 1.002 V (240
+ns), with 13.8 mA through S1 and S3 and 24.2 mA through S2 and S4 on average and peaks of 24 and
+59 mA. The output fell from 1.43 V to 0.20 V meanwhile.
+
+Figures
+~~~~~~~
+
+The brownout bench on the extracted core (capacitance only, fingers merged), run as `signoff sim
+signoff/autreg.toml brownout --corner CORNER --at vdd=3.0,3.6 -j 2` at each corner. No gate pair
+was ever on together. The trip points include the detector's lag at 0.3 V/us, and CPU time is
+ngspice's analysis time of each run.
+
+=======  ====  ==============  ==============  ============  ===========  ========
+corner   vin   overlap_13_pc   overlap_24_pc   falling trip  rising trip  CPU time
+=======  ====  ==============  ==============  ============  ===========  ========
+ss_cold  3.0   0               0               1.350 V       1.488 V      121 s
+ss_cold  3.6   0               0               1.493 V       1.629 V      118 s
+ss_hot   3.0   0               0               1.240 V       1.411 V      145 s
+ss_hot   3.6   0               0               1.390 V       1.553 V      122 s
+tt       3.0   0               0               1.260 V       1.406 V      159 s
+tt       3.6   0               0               1.402 V       1.545 V      149 s
+ff_cold  3.0   0               0               1.287 V       1.410 V      164 s
+ff_cold  3.6   0               0               1.424 V       1.546 V      134 s
+=======  ====  ==============  ==============  ============  ===========  ========
+
+The smallest margin of the bench's falling trip over the shifters' limit is 50 mV (ss_cold, 3.0
+V), and the latest release is 81 mV under 1.71 V (ss_cold, 3.6 V).
+
+The other rows of the changed cells, from `signoff run` of their configurations on the new layout:
+the core's dead times are 1.507 ns (ff_cold) to 2.613 ns (ss_hot), the ph1 and ph2 routes differ
+by 9.2 to 13.1 ps, the phase generator's decision to phase-1 delay is 1.9984 ns (ss_hot), and the
+driver's switched charge is 2.83 to 3.15 pF times vin (3.15 pF at ff_cold, still over its 2 pF
+budget). The core is 126,860 um2 (signoff's LVS area), 14,120 um2 more than before, most of it the
+wider driver. The function bench at tt on the whole converter read a valley of 1.3487 V (65 s of
+analysis), with the bench's top-level instance given the new ready port in a copy.
+
+Attempts
+~~~~~~~~
+
+Each attempt below is a design step that failed, with its cause and figure.
+
+- Hysteresis from a 0.42/20 um pfet, gated by detect_b, across the lower half of the chain: the
+  hold toggled up to seven times within 55 ns at each trip (ss_hot, 3.0 V, detector alone),
+  because that long gate kicked the chain's middle node. A 0.42/0.5 um switch in series with a
+  long pfet cured it.
+- With that switch and one 0.42/20 um pfet the hysteresis was 88 to 116 mV and the release
+  point 1.645 V at ss_cold and 3.6 V, 65 mV from 1.71 V. Two such pfets in series gave 59 to
+  75 mV. Shorting 6 um of a 40 um chain gives 50 to 63 mV with two long devices fewer.
+- The first bench counted a switch on from 0.45 V and held coarse low. It read 1.19 pC for S2
+  and S4 on the fixed schematic (ss_cold, 3.0 V): at the restart cb fell below ground, which
+  opened S2 against S4 with no soft start, and 0.02 pC every two cycles of normal switching came
+  from the edges. With coarse following the output and a 0.7 V threshold both read 0.
+- With vddl ramped at 1 V/us throughout, the falling trip read 1.304 V on the extracted core at
+  ss_cold and 3.0 V, which leaves no margin over the shifters. The bench now ramps at 0.3 V/us
+  through the trip windows (1.350 V), and the lag is described above.
+
+Input supply network and vin decoupling
+---------------------------------------
+
+Die vin rang on the package
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The benches placed the 1 uF board capacitor straight across the ideal input source, where it did
+nothing, and tied the die's vss to the bench ground. The die's vin then rang on about 1 pF of its
+own against the 2 nH package, from 3.32 to 3.84 V at ff_cold and 3.6 V (model bench, steady 1 mA
+window), on a rail that the microcontroller shares.
+
+Every bench of the whole converter, and the core bench, now feeds the die through the board and
+the package in benches/include/board_supply.spice. The die's vss is the node vss_die, and the
+load returns to it. Output figures are read as v(vout) - v(vss_die), and input power is taken at
+the die's pins, so the package's loss is not counted against the converter. The tester's logic
+drivers, vref and trim_ref stay on the bench ground, and the logic supply keeps its 1 ohm and
+1 nH.
+
+.. list-table:: Input supply network
+   :header-rows: 1
+
+   * - element
+     - value
+     - between
+   * - board trace
+     - 50 mohm, 10 nH
+     - ideal source and board node
+   * - board capacitor
+     - 1 uF, 10 mohm ESR, 1 nH ESL
+     - board node and ground
+   * - vin package leg
+     - 0.1 ohm, 2 nH
+     - board node and die vin
+   * - vss package leg
+     - 0.1 ohm, 2 nH
+     - die vss (vss_die) and ground
+
+On this network without decoupling the die's vin swung 0.854 V peak to peak (3.23 to 4.08 V)
+and vss_die by 0.38 V, at ff_cold, 3.6 V and 1 mA. These trial figures come from the function
+bench's circuit at code 16 with a 1 mA load, read from 0.8 to 1.6 us. The block vin_decap
+(circuits/vin_decap.spice) now sits between the die's vin and vss: six thick-oxide nmos gate
+capacitors of 58 pF (348 pF) behind a 2.0 ohm generic poly resistor. It is drawn later under the
+output capacitor, so it costs no area.
+
+.. list-table:: Decoupling trials, ff_cold, 3.6 V, 1 mA
+   :header-rows: 1
+
+   * - decoupling
+     - die vin, peak to peak (V)
+   * - none
+     - 0.854
+   * - 232 pF behind 3.0 ohm
+     - 0.136
+   * - 406 pF behind 0.2 ohm
+     - 0.131
+   * - 406 pF behind 2.0 ohm
+     - 0.105
+
+The capacitance follows from the loop inductance and the phase-1 current peak (37 mA at ff_cold
+and 3.6 V). The loop (both package legs and the board capacitor's ESL, 5 nH) has an impedance of
+3.8 ohm against 348 pF, so the peak rings it by about 140 mV each way, inside the 0.3 V row. The
+resistor is about half of that impedance. The package's 0.2 ohm alone would leave a Q near 20, and
+2 ohm brings it to about 1.7 at a cost of a 75 mV step at the peak current. Each device's channel
+adds about 6 ohm (1 ohm for the six), which the quasi-static model leaves out, on the damped side.
+
+The regulation bench prints vin_swing_v, the die's vin against vss_die, peak to peak, over its
+steady 1 mA window. The row vin_swing holds it to 0.3 V at both inputs and every corner.
+
+Simulation time with the supply network
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The network costs the whole-converter benches about a tenth more CPU time. Iterations take as
+long as before, but the time step follows the package loops' ringing, so there are more time
+points, both accepted and rejected. The figures below come from pairs run side by side, so that
+both halves of a pair saw the same machine load.
+
+.. list-table:: Function bench at tt (ngspice alone, 1.6 us)
+   :header-rows: 1
+
+   * - supply
+     - iterations
+     - accepted time points
+     - rejected time points
+     - CPU time (s)
+   * - ideal source and package, vss on the bench ground
+     - 36,397
+     - 6,562
+     - 2,801
+     - 126.9
+   * - board network and vss leg, no decoupling
+     - 42,123
+     - 8,035
+     - 3,566
+     - (run with the next row)
+   * - old supply with vin_decap
+     - 35,796
+     - 6,396
+     - 2,749
+     - (run with the row above)
+   * - board network, vss leg and vin_decap
+     - 39,609
+     - 7,352
+     - 3,365
+     - 132.6
+
+The regulation bench at tt and 3.0 V took 553 s of CPU time before and 619 s after (12% more),
+run side by side through `signoff sim`.
+
+Trim logic power and reset
+--------------------------
+
+Reset from ready
+~~~~~~~~~~~~~~~~
+
+The converter's ready output is high while vddl is valid, as the gate driver's hold-off sees it.
+autreg_trim takes it as an input and ANDs it with rst_n, so a low ready holds the logic in reset
+exactly as a low rst_n does: asserted asynchronously, en and sel_ref low, trim at code 16, busy
+and done low. After a deep vddl dip the registers can come back in any state, and en high with
+sel_ref high would pulse the converter on every clock against trim_ref. The reset removes that
+state before ready rises.
+
+After either reset en and sel_ref stay low until start or load acts. sel_ref rises only when a
+search begins and falls when it ends, and en rises only when a search or a load completes. This
+held in the logic before ready was added and is now checked by both testbenches. start_previous
+resets low, so a start held high while the reset is released begins a search at the first
+falling edge, as it did before.
+
+The release of the reset is not synchronised. With start and load low at the release the clock
+gate is closed (below), so no register sees an edge near it. The flow times rst_n and ready as
+ports with the same 0 to 10 ns budget as the other inputs (13.8 ns of recovery slack from ready).
+
+Clock gate
+~~~~~~~~~~
+
+The registers are clocked through the kit's integrated clock gate, sky130_fd_sc_hd__dlclkp_1,
+whose latch is open while its clock input is low and whose output is that input ANDed with the
+latched enable. The gate is fed with the inverted clock, so its latch is open from the rising
+edge of clk, after which start, load and code_in change, and closes at the falling edge, where the
+registers take them. A gate fed with clk itself would have to decide on an edge before the inputs
+for it arrive, and a one-clock start pulse would be lost. A second inverter after the gate keeps
+the registers on the falling edge of clk as the clock tree sees it, which the SDC's port delays
+need (they count from a register reached by the clock upright).
+
+=========================  ==================================================================
+enable term                clock runs
+=========================  ==================================================================
+busy                       through a search, 11 falling edges from the start edge
+start != start_previous    on the edge that samples a change of start, rising or falling
+load and not loaded        while a load would change the state: loaded means trim equals
+                           code_in, done and en are high and sel_ref is low
+=========================  ==================================================================
+
+On every edge that the gate removes, the registers would have kept their values, so the logic's
+behaviour at its pins is the same as with a free-running clock. A load held high stops the clock
+once its code is in, and a new code_in starts it again for one edge, so trim still follows
+code_in while load is high.
+
+In synthesis (SYNTHESIS defined, as ORFS does for the slang frontend) the gate and both
+inverters are instances of the kit's cells: sky130_fd_sc_hd__clkinv_1 for the inverters, because
+Yosys folds a plain second inversion into the registers and makes them rising-edge cells behind
+an inverted clock. Icarus and the d_cosim wrapper use a behavioural latch and the two inversions.
+
+The trim logic's own testbench counts the register clock edges of the behavioural gate: none in
+20 idle clocks after a reset or a search, 11 for a search, none while a load is held with an
+unchanged code, one for a new code_in under a held load and one when a held start falls. It also
+raises start and load while the clock is low and checks that nothing moves before the next
+falling edge, which fails with the latch open on the wrong phase.
+
+Flow results
+~~~~~~~~~~~~
+
+Run of ``make flow`` with the gated logic:
+
+==============  ======  ======  =======  ==========
+figure          slow    fast    printed  limit
+==============  ======  ======  =======  ==========
+setup_slack_ns  10.12   13.55   10.1186  at least 0
+hold_slack_ns   0.86    0.22    0.2157   at least 0
+violations                      0        at most 0
+==============  ======  ======  =======  ==========
+
+The worst setup path runs from code_in[0], with its 10 ns budget, to the gate's enable (the
+clock-gating check at the falling edge of clk). The worst hold path is trial_bit[1]'s own
+feedback at the fast corner. The routed block has 163 cells (1,252 um2), among them the gate,
+three clkbuf_16 after it, and the register-side inverter cloned by clock tree synthesis into one
+clkinv_1 beside each of the 15 registers. The run took 90 s of wall time on two cores.
+flow/flow_report.py now also fails the run unless the final report counts exactly one clock gate
+cell.
+
+Gate-level netlist
+~~~~~~~~~~~~~~~~~~
+
+``make build/logic_netlist/autreg_trim.spice``, a prerequisite of ``make all``, runs the ORFS
+synthesis step with flow/config.mk (same frontend, SYNTH_ARGS and platform as the flow) into
+build/logic_netlist/orfs and writes the result as SPICE with Yosys write_spice
+(flow/logic_netlist.sh and flow/logic_netlist.tcl). write_spice lists an instance's nets in the
+order of its cell's ports, so the script first reads blackboxes built from the kit's
+sky130_fd_sc_hd.spice subcircuit lines, power pins included, then joins VPWR and VPB of every cell
+to a vddl port and VGND and VNB to a vss port. Constants go to the rails directly. The netlist is
+the synthesis result, without the clock tree, the timing repair buffers or the wiring of the
+routed block. The target takes about 8 s and fails when the netlist holds no dlclkp cell.
+
+No-load bench
+~~~~~~~~~~~~~
+
+benches/no_load.py replaces the deck bench of the same name. It runs the converter's own deck,
+benches/no_load.sp, read at run time with its ``.include ../circuits/autreg.spice`` line replaced
+by includes of the corner's models, the cells and circuits/autreg.spice, and its ``.param vdd=...
+vddl=...`` line set to the corner's vdd and vddl. A deck without exactly one of each line, or with
+any other include, stops the bench. The converter deck is unchanged, so its figure is the
+converter's own as before.
+
+A second deck simulates the logic netlist alone at the same corner and vddl for 1 us. The kit's
+cells come from sky130_fd_sc_hd.spice. Every input is driven by a sky130_fd_sc_hd__buf_2 on a
+tester rail: clk at 20 MHz, rst_n low until 100 ns, ready high, the others low. Each output has
+5 fF. The energy from vddl is integrated in the deck, and the power is its growth from 300 ns to
+1000 ns (14 clock periods) over that time. The bench checks that the outputs sit at their reset
+values at 1000 ns (en, sel_ref, busy and done low, trim 16) before it uses the figure.
+
+The bench prints ``power_uw`` (the sum), ``converter_power_uw``, ``logic_power_uw`` and
+``skip_period_us``. It exits non-zero without figures when either simulation fails, when a figure
+is missing, printed twice, not a number or not positive, or when the netlist is missing or older
+than rtl/autreg_trim.sv.
+
+``signoff sim signoff/autreg.toml no_load --corner tt`` on commit f4c6127, with the drawn core
+extracted:
+
+==================  =========  =============
+figure              value      ngspice CPU
+==================  =========  =============
+converter_power_uw  32.16      771 s
+logic_power_uw      0.558      31 s
+power_uw            32.72      limit 100
+skip_period_us      13.95
+==================  =========  =============
+
+The converter's figure is the 32.2 uW that the deck bench gave in the clean-clone run of commit
+4977a43, so the substitution leaves the deck as it was. The whole command took 13 min 32 s of
+wall time.
+
+Logic idle power at tt (1.8 V, 27 C), same deck, synthesis netlists:
+
+======================  ==========  ================
+netlist                 power       ngspice CPU time
+======================  ==========  ================
+clock gated             0.558 uW    29 to 31 s
+clock free-running      5.98 uW     45 s
+======================  ==========  ================
+
+The free-running figure is from the netlist synthesised with ready added and no gate. OpenSTA put
+the routed free-running block at about 28 uW, which includes the clock tree buffers and wiring
+that the synthesis netlist lacks. With the gate closed only the input inverter and the gate's own
+clock pin toggle, so the clock tree after the gate adds nothing at idle.
+
+Testbenches
+~~~~~~~~~~~
+
+The logic bench adds ready low 2, 5 and 8 clocks into searches for codes 19, 3 and 27, and after
+loads of codes 11 and 31. ready falls between clock edges, stays low over three falling edges and
+rises in the low half of the clock. The outputs are checked at reset values at once, after each
+falling edge while ready is low, and after each of the six falling edges that follow, before a
+new search or load, whose result is checked as in the other cases. The reset test now also holds
+a second copy of the logic in reset by ready alone with rst_n unknown, so it counts 20 output
+bits.
