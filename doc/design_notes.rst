@@ -826,8 +826,8 @@ driver logic rail  total                                                        
 inside the driver  strap to a 1 um rail, via1 and via2              4, 4        1.98
 =================  ===============================================  ==========  ====
 
-A capacitance-only extraction does not see these resistances, and no resistance extraction of the
-core was run for this change.
+A capacitance-only extraction does not see these resistances. The core bench on a resistance
+extraction is below.
 
 Decoupling capacitor
 ~~~~~~~~~~~~~~~~~~~~
@@ -837,6 +837,33 @@ drain and body on ground) fills the free corner left of the driver's rails. It m
 3.0 V (ac, tt; 2.36 to 2.38 pF at ss_cold and ff_cold), over four times the largest gate that one
 edge charges from vin (g2, 0.58 pF), so that the edge current comes from beside the drivers rather
 than through the supply bus.
+
+Core on a resistance extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make core-rc`` runs signoff/rc/core.toml, a copy of the core's configuration with
+``parasitics = "rc"`` and the core bench alone, outside CI. Its run on the core with the power-on
+assist (DRC, LVS and extraction passed, 195 s for the four corners on two cores) is set beside
+`signoff run signoff/core.toml --only spec` on the capacitance-only extraction of the same
+layout. Dead times are in ns, at the switch gates, and skew is the difference of the delays that
+the ph1 and ph2 routes add.
+
+=======  ===============  ===============  ===============  ===============  =============
+corner   S3 off, S1 on    S4 off, S2 on    S1 off, S3 on    S2 off, S4 on    route skew
+         C / RC           C / RC           C / RC           C / RC           C / RC (ps)
+=======  ===============  ===============  ===============  ===============  =============
+tt       2.318 / 2.469    2.064 / 2.198    2.076 / 2.227    2.031 / 2.175    12.6 / 13.8
+ss_hot   2.611 / 2.739    2.266 / 2.382    2.291 / 2.437    2.225 / 2.369    7.0 / 15.0
+ss_cold  2.381 / 2.545    2.115 / 2.271    2.161 / 2.327    2.108 / 2.275    7.2 / 19.1
+ff_cold  1.697 / 1.836    1.510 / 1.638    1.499 / 1.638    1.488 / 1.621    4.6 / 7.2
+=======  ===============  ===============  ===============  ===============  =============
+
+The wiring's resistance lengthens every dead time by 0.12 to 0.17 ns, evenly across the four
+transitions, so the order of the switches is kept, and the shortest, 1.621 ns at ff_cold, is
+further from the 1 ns row than on the capacitance-only extraction. The route skew grows to at
+most 19.1 ps against the 50 ps row. The resistance extraction reads every wire, the gate lines
+included, so these figures do not separate the supply paths from the rest. The whole converter
+was not run on this extraction.
 
 Brownout bench
 ~~~~~~~~~~~~~~
@@ -921,6 +948,63 @@ Each attempt below is a design step that failed, with its cause and figure.
 - With vddl ramped at 1 V/us throughout, the falling trip read 1.304 V on the extracted core at
   ss_cold and 3.0 V, which leaves no margin over the shifters. The bench now ramps at 0.3 V/us
   through the trip windows (1.350 V), and the lag is described above.
+
+Power-on with vddl missing
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The tracking detector above failed the supply-order row. `signoff sim signoff/autreg.toml
+supply_order --corner tt` on the extracted core with the new driver read vout_peak_mv = 231.5
+(limit 50): orders a and c, where vin rises from 0 to 3.3 V in 1 us while vddl is at 0, both
+peaked at 0.2315 V, and orders b and d, with vddl first, at 0.115 mV. The detector node charges
+through the 40 um pfet chain, whose own channel is most of the node's 50 fF, and with vddl at 0
+nothing else pulls it up. It lagged the vin ramp by about a volt, so hold stayed low while vin
+passed 1.2 to 2.0 V, where the cross-coupled shifters settle. They came up with g1 at 0 and g2,
+g3, g3s and g4 at vin, every switch on, and vin charged the output through S1 and S3 until the
+detector caught up. The former detector, with its short pull-up, had followed the ramp.
+
+A schematic deck of order a alone (the core's schematic with the output capacitor and the
+supply network, outside the project) read 129 mV at tt with the fault and was used for the
+attempts:
+
+- An nfet_g5v0d10v5 capacitor with its gate on vin pulling a node that pulls detect_b down: 68 mV
+  at ss_cold and 3.0 V, because the coupled node must first pass the pull-down's threshold and
+  the capacitor's own threshold took a volt of the ramp.
+- A pfet_g5v0d10v5 capacitor, 4 by 4 um in a well of its own with its gate on vin and its
+  source, drain and well on the node por, accumulated from the start of the ramp. It couples por
+  up to about 0.88 of vin while vddl is missing. por drives a 2/0.5 um nfet that pulls detect_b
+  low against the hold buffer's 1 um pfet, so hold follows vin from about 1 V. A 0.42/1 um nfet
+  with its gate on vddl keeps por at ground once vddl passes about 0.7 V, so the assist is idle
+  in operation and vin's edges do not reach detect_b. On the schematic deck it gave 0.16 mV at
+  tt, 0.14 mV at ss_cold and ss_hot (3.0 V) and 0.18 mV at ff_cold (3.6 V); hold read 1.2 V at
+  1.2 V of vin. This is the fix.
+
+The three devices sit in a column of their own at the right end of the driver; `signoff run
+signoff/gate_driver.toml --only drc,lvs` and the same for signoff/core.toml pass, and the core is
+now 132,160 um2 (signoff's LVS area). On the extracted core, `signoff sim signoff/autreg.toml
+supply_order --corner CORNER` read vout_peak_mv = 0.122 at tt (44 s of CPU time), 0.095 at
+ss_cold, 0.101 at ss_hot and 0.152 at ff_cold. The other rows
+of the changed driver, from runs on the new layout: the core's dead times 2.031 to 2.318 ns and
+route skew 12.6 ps at tt, cb 1.601 pF at tt (`signoff sim signoff/core.toml core` and
+``capacitance``), and the switched charge 2.83 to 3.15 pF times vin at every corner (`signoff run
+signoff/gate_driver.toml --only spec`), as before the change.
+
+The assist is a dynamic node: por holds its charge only while nothing discharges it. A slow vin
+ramp gives the capacitor little current, but then the detector follows the ramp itself. The deck
+of the supply-order run at tt on the extracted core, with vin ramped over 10 us in order a and
+3 us in order c, trim_ref low in both and vddl at 15 us, run with ngspice outside the project,
+read 0.121 mV in each order. Slower ramps than that were not run.
+Divider through a vddl dip
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The divider keeps its own vddl detector, a 0.42/10 um pfet against two 0.42/1 um nfets, which is
+not the gate driver's tracking design, and the brownout bench does not include the divider. A
+deck outside the project ran the divider's schematic alone at tt, ss_cold, ss_hot and ff_cold
+with vin at the corner's value, vout held at 1.35 V, trim_ref on 0 V through 100 ohm, sel_ref and
+the code from sky130_fd_sc_hd__buf_2 cells on the divider's own vddl, and vddl ramped from its
+corner value to 0 in 10 us and back. The trim_ref switch's gate stayed under 0.06 V at every
+corner, so vout never reached trim_ref (at most 2.4 uA on the 100 ohm, at the edges of the
+ramp). The vout switch's gate fell through 1 V at 1.01 to 1.13 V of vddl and rose again at 1.09
+to 1.22 V. Its comment, which said the detector was the gate driver's, was corrected.
 
 Input supply network and vin decoupling
 ---------------------------------------
@@ -1161,6 +1245,12 @@ skip_period_us      13.95
 The converter's figure is the 32.2 uW that the deck bench gave in the clean-clone run of commit
 4977a43, so the substitution leaves the deck as it was. The whole command took 13 min 32 s of
 wall time.
+
+With the tracking hold-off, its power-on assist, ready and the die's vin decoupling, the same
+command on the extracted core read power_uw = 35.93, converter_power_uw = 35.37 and
+logic_power_uw = 0.558 (skip period 14.05 us, 696 s of CPU time). The 3.2 uW that the converter
+gained is mostly the detector's bias from vin, 0.61 to 0.97 uA at tt from 3.0 to 3.6 V (about
+2.6 uW at 3.3 V, table under "Hold-off").
 
 Logic idle power at tt (1.8 V, 27 C), same deck, synthesis netlists:
 

@@ -1,12 +1,16 @@
 AUTREG design review
 ====================
 
-The plan was reviewed three times by readers who had only the specification and the plan, and who
-worked concrete cases through it by hand. The third reader also had the first circuit and its
-results. Nothing was simulated in the reviews themselves, except that case L6 comes from a
-simulation of the first circuit. The table keeps each failing case that held for the plan, its
-severity, the change made and the bench, row or run that covers it now. Rows marked open are
-listed in ``signoff/pending``.
+The plan and the design were reviewed five times. The first three readers had only the
+specification and the plan and worked concrete cases through it by hand; the third also had the
+first circuit and its results, and its case L6 comes from a simulation of that circuit. The fourth
+review read the circuits, layout scripts, benches, model, logic, flow and documents after the
+specification stood on the drawn core; one of its readers ran a short simulation, and decks kept
+outside the project were run on the extracted core. The fifth read the plan's sections on the
+supplies, the drive and the whole macro, and ran device operating points and the gate-driver and
+power-stage schematics. The table keeps each failing case that held, its severity, the change
+made and the bench, row or run that covers it now. Rows marked open are listed in
+``signoff/pending``; cases of the fifth review that belong to work not yet built are marked so.
 
 First review
 ------------
@@ -108,6 +112,9 @@ First review
 Second review
 -------------
 
+Its cases were numbered S1 to S4 until the fourth review, whose cases are S1 to S8 in the plan's
+review table; they are B1 to B4 here so that each id names one case.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 30 8 30 26
@@ -117,20 +124,23 @@ Second review
      - severity
      - fix
      - covered by
-   * - S1
+   * - B1
      - With vin up and vddl at 0 V every cross-coupled level shifter is undefined, and S1 with
        S3 on would put vin on the core rail.
      - serious
-     - A hold-off on vin in the gate driver keeps every switch off until vddl is valid.
-     - bench ``supply_order``, both orders
-   * - S2
+     - A hold-off on vin in the gate driver keeps every switch off until vddl is valid. Since
+       the hold-off tracks the shifters (S1 below), a power-on assist makes it follow a fast vin
+       ramp while vddl is missing (design notes, "Power-on with vddl missing").
+     - row ``supply_order`` (bench ``supply_order``, both orders, trim_ref low and high) at every
+       corner
+   * - B2
      - A code written back through the load port could get the four-code offset twice or not
        at all.
      - serious
      - The stored code is the final ``trim[4:0]``, loaded with nothing added.
      - Icarus testbench (trim, read, reset, reload, compare); the regulation bench reloads the
        code read after its own search
-   * - S3
+   * - B3
      - Soft start that ends only on a skipped cycle may never end at ss_hot, 3.0 V and 1 mA.
      - serious
      - First a 64-clock timeout. Now soft start ends when the output passes the coarse
@@ -138,7 +148,7 @@ Second review
        above that threshold.
      - own row ``soft_release`` (``regulation.soft_release_us``, at most 4 us) at every corner
        and both inputs
-   * - S4
+   * - B4
      - Pulses lock to the clock, so loads of 0.1 and 1 mA alone can miss the worst valley and
        ripple in between.
      - minor
@@ -232,3 +242,139 @@ Third review: drawn core, model and the first circuit
      - minor
      - Straps are wide and short. Their resistance is estimated by hand in the design notes.
      - row ``output_current`` of ``signoff/power_stage.toml`` on its extraction
+
+Fourth review: the drawn converter and its supplies
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - With en high and the clock running, vddl falling slowly through the window between the
+       level shifters' limit (about 1.29 V at ss_cold) and the hold-off's trip (about 1.10 V)
+       left all four switches on. The brownout bench on that driver read 3,493 pC through S1
+       and S3 and 6,655 pC through S2 and S4 at ss_cold and 3.0 V (design notes, "Logic-rail
+       brown-out").
+     - serious
+     - The hold-off's detector is a ratio of thick-oxide devices like the shifters, trips 50 mV
+       or more above their limit and releases with 50 to 63 mV of hysteresis. A power-on assist
+       keeps it following a fast vin ramp while vddl is missing.
+     - rows ``brownout_13`` and ``brownout_24`` (bench ``brownout``, at most 1 pC each) at every
+       corner and both inputs; row ``supply_order``
+   * - S2
+     - The board capacitor sat across an ideal source and the die's vss on the bench ground, so
+       the die's vin rang from 3.32 to 3.84 V at ff_cold and 3.6 V.
+     - serious
+     - The board and package network of benches/include/board_supply.spice feeds every
+       whole-converter bench and the core bench, output figures are read against the die's
+       vss, and the block vin_decap (348 pF behind 2 ohm) decouples the die.
+     - row ``vin_swing`` (``regulation.vin_swing_v``, at most 0.3 V) at every corner and both
+       inputs
+   * - S3
+     - The driver's ground reached the core's vss pin through about 21 ohm and the phase
+       generator's rails through about 30 ohm each, in no simulation.
+     - serious
+     - met4 and met5 buses with via arrays, 0.84 ohm to the driver's ground, 0.83 ohm to its
+       supply and at most 1.19 ohm on the phase generator's rails, and a 2.36 pF decoupling
+       capacitor at the driver.
+     - the table in the design notes ("Supply wiring of the core") and ``make core-rc``, the core
+       bench on a resistance-and-capacitance extraction, beside the capacitance-only figures
+       ("Core on a resistance extraction")
+   * - S4
+     - The trim logic was clocked at 20 MHz all the time, about 28 uW at tt, and no bench
+       counted it.
+     - serious
+     - The registers are clocked through the kit's sky130_fd_sc_hd__dlclkp_1 outside a search or
+       a load. The no-load bench adds the idle logic's power from a deck of its synthesised
+       netlist.
+     - row ``no_load_power`` (``no_load.power_uw`` with ``logic_power_uw`` in it); the logic bench,
+       the reset test and ``make flow``, whose report fails without exactly one clock gate
+   * - S5
+     - The coarse threshold, which sets the phase-2 limit, was measured by no bench and its
+       mismatch never sampled.
+     - serious
+     - The trim bench prints it referred to the output at every corner and in each sample.
+     - rows ``coarse_threshold`` (at most 1.30 V at three sigma over 30 samples) and
+       ``coarse_threshold_corners``; ``recovery_events``, ``cb_recovery`` and ``soft_release``
+       show that it sits high enough
+   * - S6
+     - The table here said R1 was met, left R10 open and cited a CI time that was not the last.
+     - serious
+     - Entries R1, R4 and R10 corrected.
+     - reading of this table against ``signoff/pending`` and the README
+   * - S7
+     - The fault that must move a figure of the model was judged on the transistors' trim step.
+     - serious
+     - The model bench prints the model's own trim step.
+     - row ``model_trim_step`` at tt and the fault ``divider_segments_halved_model``
+   * - S8
+     - The logic bench's model parameters were described as typical-corner figures, and comments
+       on the removed soft-start timeout and the coarse decision's clock edge were stale.
+     - minor
+     - tests/cases/model_params_tt.txt is described as typed-in test values. Comments mended.
+     - reading
+
+Fifth review: plan for the supplies, the drive and the whole macro
+------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - A thin-oxide S4 on vddl would see 2.04 to 2.19 V across its gate and drain against its
+       1.95 V rating.
+     - serious
+     - S4 stays thick-oxide on the vin driver. The lean drive is not built yet.
+     - rows ``cb_floor`` and ``cb_recovery`` as before; the drive step's notes when it is built
+   * - P2
+     - An S4 chain on vddl would let go of cb before S3.
+     - serious
+     - Removed with P1.
+     - dead-time rows of ``signoff/core.toml`` and the cb rows
+   * - P3
+     - After a deep vddl dip the trim logic could come back with en and sel_ref high and pulse
+       the stage on every clock against trim_ref.
+     - serious
+     - ready, the hold-off's vddl-good signal on vddl, resets the trim logic; en and sel_ref come
+       out of reset low until a search or a load completes; sel_ref high blocks phase 1.
+     - rows ``logic_bench`` and ``logic_reset`` (ready dropped during searches and after loads,
+       20 output bits in the reset test); bench ``brownout``
+   * - P4
+     - New benches could take CI from about 42 minutes to 47 to 69 minutes on 8 cores.
+     - serious
+     - The brownout deck runs on the core with short ramps, the logic's idle power comes from
+       its own 1 us deck, and each new bench's CPU time was measured at one corner first.
+     - wall time of each configuration, printed by ``.ci/run``; the estimate and the clean-clone
+       run in the design notes ("CI time with the supplies") and the README
+   * - P5
+     - The output capacitor's strap resistance cannot fail on a capacitance-only extraction.
+     - serious
+     - Not built: the output capacitor is still a schematic.
+     - open, for the drawn macro
+   * - P6
+     - The stretch efficiency needs about 1.5 pF of switched charge, not 2.0 pF.
+     - minor
+     - Not built: the switched charge is 2.83 to 3.15 pF.
+     - open: ``gate_driver:spec:switched_charge`` in ``signoff/pending``
+   * - P7
+     - The power stage's row binds at ss_hot, where narrower S1 to S3 still leave margin.
+     - minor
+     - Not built: the switches keep their widths.
+     - row ``output_current`` of ``signoff/power_stage.toml`` at every corner
+   * - P8
+     - Charge through S1 and S3 together is swamped by normal conduction.
+     - minor
+     - The brownout bench counts only the charge that flows while both gates of a pair are on.
+     - rows ``brownout_13`` and ``brownout_24``

@@ -9,6 +9,9 @@ array set size {
     ready_pass  {1 0.5 1}
     ready_hold  {1 0.5 1}
     ready_bleed {0.42 20 1}
+    por_cap   {4 4 2}
+    por_clear {0.42 1 1}
+    por_hold  {2 0.5 1}
     decoupling  {200 4 8}
     hold_ap   {1 0.5 1}
     hold_an   {0.5 0.5 1}
@@ -307,6 +310,9 @@ dev xhold_ap hold_ap s t
 dev xhold_an hold_an s t
 dev xhold_bp hold_bp s t
 dev xhold_bn hold_bn s t
+dev xpor_clear por_clear s t
+dev xpor_hold por_hold s t
+dev xpor_cap por_cap s t 0
 
 set row_a {xdetect_n1 xdetect_n2 xhold_an xhold_bn xready_bleed xready_hold}
 set row_b {xhold_ap xhold_bp}
@@ -402,7 +408,26 @@ foreach n {xdetect_p1 xdetect_p2 xdetect_p3 xhyst_switch} {
 }
 set x [expr {max($xa, $xd) - $gap + $slot}]
 set riser(det,ready) [expr {$x - $slot / 2.0}]
-set x_right [expr {$x + 1.0}]
+set x_band [expr {$x + 1.0 - 1.5}]
+
+# power-on column right of the detector: the clear and hold nfets in row c, the coupling
+# capacitor above them in row d, in a well of its own 2.1 um clear of the band's well (nwell.8)
+set x [expr {$x + 1.5}]
+set riser(por,vddl) [expr {$x + $slot / 2.0}]
+set x [expr {$x + $slot}]
+set cx(xpor_clear) [expr {$x + [half_width xpor_clear]}]
+set x [expr {$x + 2 * [half_width xpor_clear] + $slot}]
+set riser(por,por) [expr {$x - $slot / 2.0}]
+set cx(xpor_hold) [expr {$x + [half_width xpor_hold]}]
+set x [expr {$x + 2 * [half_width xpor_hold] + $slot}]
+set riser(por,detect_b) [expr {$x - $slot / 2.0}]
+set x_cap0 [expr {$x_band + 2.1 + [get xpor_cap well]}]
+set cx(xpor_cap) [expr {$x_cap0 + [half_width xpor_cap] - [get xpor_cap well]}]
+set x [expr {max($x, $cx(xpor_cap) + [half_width xpor_cap]) + $slot / 2.0}]
+set riser(por,vin) $x
+set x_right [expr {$x + $slot / 2.0 + 1.0}]
+lappend row_c xpor_clear xpor_hold
+lappend row_d xpor_cap
 
 # rows
 set y_ga [gate_line $row_a [expr {$y_hold + 1.0}]]
@@ -434,7 +459,7 @@ set x_left [expr {$col(1) - 4.0}]
 # rails
 foreach {names y} [list $row_a $rail_a $row_b $rail_b $row_c $rail_c $row_d $rail_d] {
     rect m1 $x_left $y $x_right [expr {$y + $rail_h}]
-    foreach n $names { to_rail $n $y }
+    foreach n $names { if {$n ne "xpor_cap"} { to_rail $n $y } }
 }
 foreach names [list $row_b $row_d] {
     set y1 1e9
@@ -444,7 +469,7 @@ foreach names [list $row_b $row_d] {
         set y1 [expr {min($y1, [get $n cy] + $ry1 - 0.475)}]
         set y2 [expr {max($y2, [get $n cy] + $ry2 + 0.475)}]
     }
-    rect nwell [expr {$col(1) + 0.5}] $y1 [expr {$x_right - 1.5}] $y2
+    rect nwell [expr {$col(1) + 0.5}] $y1 $x_band $y2
 }
 rect m1 $x_left [expr {$y_row - 0.24}] $x_right [expr {$y_row + 0.24}]
 rect m1 $x_left [expr {$y_row + 2.48}] $x_right [expr {$y_row + 2.96}]
@@ -591,6 +616,36 @@ hwire m2 $yb [expr {$x2 - 0.16}] [expr {$x2n - 0.16}] 0.32
 gate_to xready_bleed $r
 strap_to xready_pass $r
 vwire m3 $r [expr {$y_row + 2.72}] [strap_y xready_pass] $riser_w
+
+# power-on assist: vddl clears por; vin couples por up while vddl is missing and por pulls
+# detect_b low, which holds every switch off ahead of the slow detector node
+set r $riser(por,vddl)
+via $r [expr {$y_row + 2.72}] m1 m3
+gate_to xpor_clear $r
+vwire m3 $r [expr {$y_row + 2.72}] [bar_y xpor_clear] $riser_w
+
+set r $riser(por,por)
+strap_to xpor_clear $r
+gate_to xpor_hold $r
+strap_to xpor_cap $r
+vwire m3 $r [bar_y xpor_hold] [strap_y xpor_cap] $riser_w
+# the capacitor's well joins its source and drain strap
+lassign [get xpor_cap drains] xw
+vwire m1 $xw [strap_y xpor_cap] [expr {[get xpor_cap top] - 0.1}] 0.26
+
+set r $riser(por,detect_b)
+strap_to xpor_hold $r
+set y_db [expr {$rail_c + $rail_h / 2.0}]
+vwire m3 $r [strap_y xpor_hold] $y_db $riser_w
+via $r $y_db m2 m3
+hwire m2 $y_db $riser(det,detect_b) $r 0.32
+via $riser(det,detect_b) $y_db m2 m3
+
+set r $riser(por,vin)
+gate_to xpor_cap $r
+set y_vin [expr {$rail_d + $rail_h / 2.0}]
+vwire m3 $r [bar_y xpor_cap] $y_vin $riser_w
+via $r $y_vin m1 m3
 
 # ready
 set r $riser(det,ready)

@@ -38,14 +38,15 @@ clock must stop low: a clock held high keeps phase 1 on past the last coarse dec
 |---|---|---|---|
 | core | circuits/core.spice, layout/core.tcl | power_stage, gate_driver and phase_gen with every route between them; the drivers' supply on a pin of its own (vdrive) | yes |
 | power_stage | circuits/power_stage.spice, layout/power_stage.tcl | S1 330 um (pfet_g5v0d10v5), S2 320, S3 160 with a 60 um soft segment, S4 240 um (nfet_g5v0d10v5), C_fly of 81 cap_mim_m3_1 units of 30 by 30 um (148 pF) | yes |
-| gate_driver | circuits/gate_driver.spice, layout/gate_driver.tcl | five level-shifted channels on vin, hold-off until vddl is valid, a load twin that gives ph1 and ph2 three nand2 inputs each | yes |
-| phase_gen | circuits/phase_gen.spice, layout/phase_gen.tcl | phase-1 gating by the comparator, non-overlap, soft from the coarse comparator | yes |
+| gate_driver | circuits/gate_driver.spice, layout/gate_driver.tcl | five level-shifted channels on vin, a hold-off that keeps every switch off while vddl is below the shifters' limit (with hysteresis and a power-on assist), ready on vddl, a 2.36 pF decoupling capacitor, a load twin that gives ph1 and ph2 three nand2 inputs each | yes |
+| phase_gen | circuits/phase_gen.spice, layout/phase_gen.tcl | phase-1 gating by the comparator, no phase 1 while sel_ref is high, non-overlap, soft from the coarse comparator | yes |
 | comparator | circuits/comparator.spice | StrongARM on vddl, SR latch, vref decoupling | no |
 | coarse | circuits/coarse.spice | the comparator on the coarse tap, clocked at the falling edge with a late precharge | no |
 | divider | circuits/divider.spice | input select (thick-oxide nmos on vin, off without vddl), res_high_po string with the coarse tap, 32-way tap selector | no |
 | output_cap | circuits/output_cap.spice | 2.5 nF of cap_mim_m3_1 (typed out by scripts/gen_output_cap.py) | no |
+| vin_decap | circuits/vin_decap.spice | 348 pF of thick-oxide MOS capacitance from vin to vss behind 2 ohm of poly, damping the package's 2 nH | no |
 | autreg | circuits/autreg.spice | top level, connects the blocks only | no |
-| autreg_trim | rtl/autreg_trim.sv, flow/ | trim search, run offset of four codes, load port for a stored code; placed and routed by the OpenROAD flow scripts on sky130_fd_sc_hd | logic |
+| autreg_trim | rtl/autreg_trim.sv, flow/ | trim search, run offset of four codes, load port for a stored code, reset by ready, clock gated by the kit's sky130_fd_sc_hd__dlclkp_1 outside a search or a load; placed and routed by the OpenROAD flow scripts on sky130_fd_sc_hd | logic |
 | autreg_model | model/autreg_model.sv | real-number model, one event a clock edge, parameters from block simulations (benches/model.py) | model |
 
 ## Ports
@@ -60,9 +61,10 @@ clock must stop low: a clock held high keeps phase 1 on past the last coarse dec
 | en | input | vddl logic | switching enabled when high, every switch off when low |
 | vref | input | 0.9 V | comparator reference |
 | trim_ref | input | 1.35 V during trim | divider input while sel_ref is high |
-| sel_ref | input | vddl logic | divider reads trim_ref instead of vout |
+| sel_ref | input | vddl logic | divider reads trim_ref instead of vout, and phase 1 is blocked |
 | t4..t0 | input | vddl logic | divider code, a higher code raises the output threshold |
 | decision | output | vddl logic | latched comparator result, high when the output is low |
+| ready | output | vddl logic | high while vddl is valid for the level shifters and vin is present; resets the trim logic when low |
 
 ## Trim
 
@@ -71,6 +73,31 @@ searches the divider code from the MSB down, one bit every two clocks. It keeps 
 whose threshold is at or below trim_ref, then adds four codes (saturating at 31), lowers sel_ref
 and raises en. The stored code is the final value of trim[4:0] as read after the search. Loaded
 back through the load port it is used as it is, with nothing added.
+
+## Supplies
+
+vin reaches the die through a board and package network (benches/include/board_supply.spice),
+which every bench of the whole converter and the core bench use: 50 mohm and 10 nH of board trace
+from an ideal source, a 1 uF board capacitor (10 mohm, 1 nH), then 0.1 ohm and 2 nH of package to
+the die's vin. The die's vss returns through its own 0.1 ohm and 2 nH, and output figures are
+read against it. On the die, vin_decap damps the package loop, so the die's vin swings at most
+0.3 V peak to peak at 1 mA (own row ``vin_swing``).
+
+The gate driver holds every switch off while vddl is too low for its level shifters. Its
+detector is built from the same thick-oxide devices as the shifters, so it follows them over
+process, temperature and vin, and trips at least 50 mV above their limit with 50 to 63 mV of
+hysteresis. ready reports the detector's state on vddl and resets the trim logic, which then
+holds en and sel_ref low until a search or a load completes. The brownout bench ramps vddl from
+its corner value to 0 and back with en high and the clock running, then dips vin, and counts the
+charge that flows while both gates of S1 and S3, or of S2 and S4, are on (own rows
+``brownout_13`` and ``brownout_24``, at most 1 pC).
+
+The trim logic is clocked through the kit's integrated clock gate only during a search or a
+load. The no-load bench adds its idle power, from a 1 us deck of its synthesised netlist
+(Yosys ``write_spice``, in build/logic_netlist/), to the converter's. The regulation bench runs
+the logic in ngspice's d_cosim, which draws nothing, so the efficiency figures leave out its idle
+share of about 0.56 uW at tt, against about 1.9 mW of input at 1 mA (about 0.02 points of
+efficiency).
 
 ## Layout
 
@@ -87,7 +114,7 @@ top plates on met4 into ct, with nothing under it. The switches sit in one row u
 run in the same order below them and the phase generator sits under the driver's phase pins. The
 gate lines cross a channel of five met3 tracks. ph1 and ph2 leave identical inv_2 buffers on
 mirrored routes and reach three nand2 inputs each, so the two phase paths add the same delay.
-The core is 112,740 um2 (signoff's LVS area). The picture is drawn from build/layout/core.gds by
+The core is 351.1 by 376.4 um, 132,160 um2 (signoff's LVS area). The picture is drawn from build/layout/core.gds by
 scripts/plot_layout.py (`make doc/core_layout.png`).
 
 The whole converter is signed off on the core's extraction (capacitance only) with the fingers
