@@ -45,14 +45,18 @@ clk       input      vddl logic                20 MHz; decisions on the rising e
 en        input      vddl logic                high: regulating; low: every switch off
 vref      input      0.9 V                     comparator reference, decoupled on chip (80 pF)
 trim_ref  input      1.35 V during trim        divider input while sel_ref is high
-sel_ref   input      vddl logic                high: the divider reads trim_ref
+sel_ref   input      vddl logic                high: the divider reads trim_ref, no phase 1
 t4..t0    input      vddl logic                divider code; a higher code raises the output
 decision  output     vddl logic                latched comparator result, high while vout is low
+ready     output     vddl logic                high while vddl is valid for the level shifters
+                                               and vin is present
 ========  =========  ========================  ===================================================
 
 The trim logic (autreg_trim) drives en, sel_ref and t4..t0 from its own ports: clk, rst_n
-(asynchronous, active low), start (a rising edge starts a search), load with code_in[4:0] (load
-a stored code), decision, and the outputs trim[4:0], busy and done.
+(asynchronous, active low), ready (from the converter, resets the logic as rst_n does while
+low), start (a rising edge starts a search), load with code_in[4:0] (load a stored code),
+decision, and the outputs trim[4:0], busy and done. After either reset en and sel_ref stay low
+until a search or a load completes. Its clock is gated off outside a search or a load.
 
 Operating conditions
 --------------------
@@ -66,7 +70,9 @@ temperature                        -40 to 85 C
 clock                              20 MHz, 1 ns edges, from a sky130_fd_sc_hd__buf_2
 reference vref                     0.9 V through up to 10 kohm
 load                               0 to 1 mA, steps with 10 ns edges
-vin source (as simulated)          0.1 ohm and 2 nH, with 1 uF (10 mohm) on the source side
+vin source (as simulated)          ideal source, 50 mohm and 10 nH of board trace,
+                                   1 uF board capacitor (10 mohm, 1 nH), 0.1 ohm and
+                                   2 nH of package; vss through 0.1 ohm and 2 nH
 vddl source (as simulated)         1 ohm and 1 nH
 trim                               27 C, vin 3.3 V, trim_ref 1.35 V through up to 100 ohm
 =================================  ==================================================
@@ -271,7 +277,7 @@ Start-up and recovery
 ---------------------
 
 From en rising with a 1 mA load the output valley reaches 1.32 V within 0.96 us at every corner
-(CI run). While the output is below about 1.27 V, a second comparator on the divider holds the
+(CI run). While the output is below about 1.2 V, a second comparator on the divider holds the
 main part of S3 off, so that the flying capacitor's bottom plate stays above -0.3 V (at least
 -0.251 V from enable, -0.260 V through a stopped clock, a 14 mA overload and en pulsed low). The
 limit is released within 0.75 us of enable.
@@ -314,17 +320,25 @@ which no layout has checked, and the MIM arrays 4% for their spacing. That gives
 Integration notes
 -----------------
 
-vin has no decoupling on chip beyond the stage itself. Each phase-1 interval draws a current
-pulse of a few nanoseconds, so with the simulated 0.1 ohm and 2 nH to a 1 uF board capacitor the
-die's vin swings at 1 mA from 2.90 to 3.14 V at ss_cold and 3.0 V, from 3.15 to 3.46 V at tt and
-3.3 V, and from 3.32 to 3.84 V at ff_cold and 3.6 V (model bench, whole circuit between its
-first and last steady pulse). The specification's input range is taken at the package pin.
-The switches and drivers are 5 V devices, so the overshoot is safe, but the board capacitor must
-sit next to the pin and the package inductance should not exceed 2 nH.
+Each phase-1 interval draws a current pulse of a few nanoseconds from vin. On the die, vin_decap
+(348 pF of thick-oxide MOS capacitance behind 2 ohm) damps the package loop, so that with the
+simulated board and package network the die's vin swings at most @@VINSWING@@ V peak to peak
+against the die's vss at 1 mA (CI run, regulation bench, steady 1 mA window). The board capacitor
+must sit next to the pin, and the package inductance should not exceed 2 nH on each of vin and
+vss.
 
-vin and vddl may come up in either order. With en low, vout stays within 0.152 mV of 0 V while
-they do, with trim_ref low or at 1.35 V, because the divider's select switches and the drivers
-are held off until vddl is valid.
+vin and vddl may come up in either order. With en low, vout stays within @@SUPPLYORDER@@ mV of
+0 V while they do, with trim_ref low or at 1.35 V, because the divider's select switches and the
+drivers are held off until vddl is valid (CI run, supply_order).
+
+vddl may dip with en high and the clock running. The gate driver holds every switch off from
+@@TRIPFALL@@ V of vddl down and releases them at @@TRIPRISE@@ V on the way up (falling and rising
+trips over the corners and both inputs, ramped at 0.3 V/us, CI run, brownout), above the level at
+which the level shifters stop keeping the dead times. No charge flows while both switches of a
+phase pair are on. ready is low while the switches are held and resets the trim logic, so after
+a dip the converter stays off until the trim code is loaded again or a search is run. vddl must
+fall slower than about 1 V/us through 1.6 to 1.2 V, because a faster collapse can pass the
+shifters' limit before the detector's slow node trips the hold (design notes, "Hold-off").
 
 The clock must stop low. A clock held high keeps phase 1 on after the last decision of the
 coarse comparator, which no longer protects the bottom plate.

@@ -870,7 +870,7 @@ Brownout bench
 
 benches/brownout.sp runs the core with its output capacitor and a 1 mA load. en is high and a
 phase request comes every cycle from a sky130_fd_sc_hd__buf_2 on the tester's own rail, which
-stays at vddl's nominal value. coarse follows the output against 1.27 V, so that the restart after
+stays at vddl's nominal value. coarse follows the output against 1.20 V, so that the restart after
 a brownout runs the phase-2 limit as the coarse comparator would. vin comes through the board
 network, and the die's ground returns through 0.1 ohm and 2 nH. vddl falls from its corner value
 to 0 and comes back, ramped at 0.3 V/us through the trip windows (1.6 to 1.2 V down, 1.3 to 1.65 V

@@ -24,7 +24,7 @@ rests in phase 2 and nothing on the input rail switches, so the switching loss f
         +-- load                                 ^ decision
 ```
 
-A second comparator watches a fixed node of the divider string, about 1.27 V of output. While the
+A second comparator watches a fixed node of the divider string, about 1.2 V of output. While the
 output is below it (from enable, and after a stopped clock, an overload or a moment of en low) the
 main part of S3 is held off and only a 60 um segment conducts in phase 2, so that a flying
 capacitor charged far above the output cannot pull cb under -0.3 V through S4. It decides at the
