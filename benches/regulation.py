@@ -34,15 +34,17 @@ ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) abo
 # load sequence of the full run: (time, mA). A mismatch sample starts from initial conditions just
 # above the threshold at 0.1 mA, so its first light-load valley comes early, and skips start-up and
 # the load step, whose rows do not read samples.
+# The steady 1 mA window starts 2.2 us after enable, over a microsecond after the slowest
+# start-up; from 3.8 us it read the same figures within the spread of its few pulses at 3.6 V.
 FULL = {
-    "load": [(0, 0), (ENABLE_AT, 0), (ENABLE_AT + 10e-9, 1.0), (4.6e-6, 1.0), (5.4e-6, 0.8),
-             (5.41e-6, 0.1), (8.2e-6, 0.1), (8.21e-6, 1.0), (8.8e-6, 1.0)],
-    "stop": 8.8e-6,
+    "load": [(0, 0), (ENABLE_AT, 0), (ENABLE_AT + 10e-9, 1.0), (3.2e-6, 1.0), (4.0e-6, 0.8),
+             (4.01e-6, 0.1), (6.8e-6, 0.1), (6.81e-6, 1.0), (7.4e-6, 1.0)],
+    "stop": 7.4e-6,
     "initial": None,
-    "steady_1ma": (3.8e-6, 4.6e-6),
-    "ramp": (4.6e-6, 5.4e-6),
-    "steady_0ma1": (5.6e-6, 8.2e-6),
-    "step_at": 8.2e-6,
+    "steady_1ma": (2.4e-6, 3.2e-6),
+    "ramp": (3.2e-6, 4.0e-6),
+    "steady_0ma1": (4.2e-6, 6.8e-6),
+    "step_at": 6.8e-6,
 }
 SHORT = {
     "load": [(0, 0), (ENABLE_AT, 0), (ENABLE_AT + 10e-9, 0.1), (0.9e-6, 0.1), (0.91e-6, 1.0), (1.7e-6, 1.0)],

@@ -122,7 +122,7 @@ print found done_level
 """
 
 
-def measure_deck(vddl, vdd, parts):
+def measure_deck(vddl, vdd, parts, settle=True):
     header, netlist, logic = parts
     half = vddl / 2
     lines = []
@@ -136,7 +136,9 @@ def measure_deck(vddl, vdd, parts):
     # edge at 85 ns and holds its result through the next precharge
     bisection = "\n".join([bisection_lines("decision", "115n", SEARCH_LOW, SEARCH_HIGH, "threshold_at_code", half),
                            bisection_lines("coarse", "105n", COARSE_LOW, COARSE_HIGH, "coarse_threshold_v", half)])
-    bisection += f"""
+    # the tap settling is a corner row, so a mismatch sample leaves its 1.7 us out
+    if settle:
+        bisection += f"""
 alter vout_source dc = {TARGET}
 tran 0.2n 1700n 0 1n
 meas tran up_tap find v(tap) at=759.5n
@@ -191,12 +193,12 @@ def values(output):
     return found
 
 
-def figures(found, vddl):
+def figures(found, vddl, settle=True):
     try:
         ratio = [found[f"tap_{code}"] / found[f"top_{code}"] for code in range(CODES)]
         threshold_at_code = found["threshold_at_code"]
         coarse = found["coarse_threshold_v"]
-        taps = {name: found[name] for name in ("up_tap", "up_final", "down_tap", "down_final")}
+        taps = {name: found[name] for name in ("up_tap", "up_final", "down_tap", "down_final")} if settle else None
         trimmed = int(round(found["found"]))
         found["tap_time_constant_ns"]
         done = found["done_level"]
@@ -218,7 +220,7 @@ def figures(found, vddl):
     threshold = [compared / value for value in ratio]
     steps = [later - earlier for earlier, later in zip(threshold, threshold[1:])]
     expected = max([code for code in range(CODES) if threshold[code] <= TARGET], default=0)
-    return {
+    result = {
         "trim_code": trimmed,
         "expected_code": min(expected + RUN_OFFSET, CODES - 1),
         "step_mv": 1e3 * max(steps),
@@ -229,18 +231,21 @@ def figures(found, vddl):
         "comparator_offset_mv": 1e3 * (compared - 0.9),
         "coarse_threshold_v": coarse,
         "tap_time_constant_ns": found["tap_time_constant_ns"],
-        "tap_error_mv": 1e3 * max(abs(taps["up_tap"] - taps["up_final"]) / ratio[SETTLE_TO],
-                                  abs(taps["down_tap"] - taps["down_final"]) / ratio[SETTLE_FROM]),
     }
+    if settle:
+        result["tap_error_mv"] = 1e3 * max(abs(taps["up_tap"] - taps["up_final"]) / ratio[SETTLE_TO],
+                                           abs(taps["down_tap"] - taps["down_final"]) / ratio[SETTLE_FROM])
+    return result
 
 
 def main():
     folder = Path(setting("SIGNOFF_DIR"))
     vddl, vdd = float(setting("SIGNOFF_VDDL")), float(setting("SIGNOFF_VDD"))
     parts = (setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"), logic_fragment(folder))
+    settle = not setting("SIGNOFF_SEED", "")
     found = values(simulate(folder, "trim_search", search_deck(vddl, vdd, parts)))
-    found |= values(simulate(folder, "trim_measure", measure_deck(vddl, vdd, parts)))
-    for name, value in figures(found, vddl).items():
+    found |= values(simulate(folder, "trim_measure", measure_deck(vddl, vdd, parts, settle)))
+    for name, value in figures(found, vddl, settle).items():
         print(f"{name} = {value:.6g}")
 
 

@@ -1006,6 +1006,34 @@ corner, so vout never reached trim_ref (at most 2.4 uA on the 100 ohm, at the ed
 ramp). The vout switch's gate fell through 1 V at 1.01 to 1.13 V of vddl and rose again at 1.09
 to 1.22 V. Its comment, which said the detector was the gate driver's, was corrected.
 
+Coarse threshold
+----------------
+
+The trim bench bisects the output voltage, with sel_ref low and the code at 16, at which the
+coarse comparator's decision at the falling clock edge changes, and prints it as
+coarse_threshold_v, at every corner and in each of its 30 mismatch samples. `signoff sim
+signoff/autreg.toml trim --corner tt --samples 30 -j 2` (schematic divider and comparators, 2,806
+s of CPU time for the nominal run and the 30 samples) read 1.2049 V without mismatch and 1.193
+to 1.215 V over the samples, a mean of 1.203 V and a standard deviation of 5.9 mV, so 1.221 V
+at three sigma against the 1.30 V row. That is about 65 mV below the 1.27 V that the string's
+ratio alone gives. The difference was not taken apart between the comparator's offset and the
+kick of its replica of the selector ranks, which its tap does not have.
+
+The threshold must be low enough that regulation never runs in the weak drive, and high enough
+that the full drive never starts from an output so low that cb falls under -0.3 V. Low enough:
+the lowest valley in regulation, 1.340 V, is 119 mV above the three-sigma figure. High enough is
+shown by three figures. From enable the full drive starts where the output passes the
+threshold, and ``regulation.cb_min_v`` (row ``cb_floor``) reads -0.239 V at tt and 3.6 V at
+that moment. The recovery bench's three events each take the output at least 250 mV below the
+valley before it (row ``recovery_events``, 326 mV at tt), well under the threshold, so each
+recovery crosses it from below, and ``recovery.cb_min_v`` (row ``cb_recovery``) reads -0.259 V
+at tt and 3.6 V. ``regulation.soft_release_us`` (row ``soft_release``) shows that the limit
+lets go within 4 us of enable, so the threshold is not above what the soft segment can reach at
+1 mA. The figures at the other corners are in the CI run.
+
+The brownout bench stands in for the coarse decision with a comparison against 1.20 V; it used
+1.27 V, the string's ratio, until the threshold was measured.
+
 Input supply network and vin decoupling
 ---------------------------------------
 
@@ -1113,6 +1141,36 @@ both halves of a pair saw the same machine load.
 
 The regulation bench at tt and 3.0 V took 553 s of CPU time before and 619 s after (12% more),
 run side by side through `signoff sim`.
+
+CI time with the supplies
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before the supply work the whole configuration took about 16,570 CPU seconds (clean-clone run of
+commit 4977a43). The new benches were timed at tt first, each run on one core: brownout 75 s a
+run (eight runs), supply_order 44 s, the logic deck of the no-load bench 31 s, and the supply
+network about a tenth more on every whole-converter run. The estimate was about 18,500 CPU
+seconds, 39 minutes on 8 cores at best.
+
+The clean-clone ``.ci/run`` of commit 0cce0c5 passed every row but took 45 min 54 s, over the
+45-minute limit: 2,610 s for signoff/autreg.toml (2,431 s of it the rows, 179 s the faults) and
+106 s for the other four configurations. The run folders' spans add up to about 19,200 CPU
+seconds: regulation 8,858 (41 runs), trim 4,007 (34 runs), recovery 3,020, no_load 1,083, model
+998, brownout 616, function 369, supply_order 171 and the flow 78. The estimate missed the trim
+bench's coarse-threshold bisection (nine 120 ns transients in each of its 34 runs) and counted
+the machine at the speed of the faster runs. Two cuts followed, neither of which drops a
+check:
+
+- A mismatch sample of the trim bench leaves out the 1.7 us transient of the tap settling,
+  whose row is read at the corners only. Its runs now print no tap_error_mv.
+- The regulation bench's steady 1 mA window starts at 2.4 us instead of 3.8 us, 2.2 us after
+  enable and over a microsecond after the slowest start-up, so a corner run simulates 7.4 us
+  instead of 8.8 us. The figures of both windows were read from the regulation runs of that CI
+  run (their saved waveforms). The efficiency moved by at most 0.45 points (ss_cold, 3.6 V), the
+  1 mA ripple by up to 7.5 mV (ss_cold, 3.6 V) and 4.2 mV (ff_cold, 3.0 V), and the die's vin
+  swing by at most 1.8 mV, each way in some runs. The 0.8 us window holds three or four pulses at
+  3.6 V and up to 13 at 3.0 V, so either window's figure moves with where its pulses fall. The
+  lowest valley of ss_cold at 3.6 V read 1.3460 V instead of 1.3390 V, because the lower valley
+  had fallen in the later window.
 
 Trim logic power and reset
 --------------------------

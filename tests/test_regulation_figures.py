@@ -16,10 +16,10 @@ ENABLE = 0.19e-6
 def pulse_train(ramp=(1.34,)):
     """(start, valley) of every pulse of a made-up full run; the ramp's valleys cycle through ramp."""
     pulses = [(0.25e-6 + 50e-9 * index, 0.2 + 1.11 * index / 39) for index in range(40)]
-    pulses += [(2.3e-6 + 200e-9 * index, 1.345) for index in range(12)]
-    pulses += [(4.7e-6 + 150e-9 * index, ramp[index % len(ramp)]) for index in range(5)]
-    pulses += [(5.8e-6 + 1.0e-6 * index, 1.36) for index in range(3)]
-    pulses += [(8.3e-6 + 200e-9 * index, 1.32 if index == 0 else 1.345) for index in range(3)]
+    pulses += [(2.3e-6 + 200e-9 * index, 1.345) for index in range(5)]
+    pulses += [(3.3e-6 + 150e-9 * index, ramp[index % len(ramp)]) for index in range(5)]
+    pulses += [(4.4e-6 + 1.0e-6 * index, 1.36) for index in range(3)]
+    pulses += [(6.9e-6 + 200e-9 * index, 1.32 if index == 0 else 1.345) for index in range(3)]
     return pulses
 
 
@@ -116,7 +116,7 @@ def test_vin_swing_without_its_nodes_fails(name):
 def test_vin_swing_garbled_fails():
     vectors = synthetic()
     vectors["v(vin)"] = vectors["v(vin)"].copy()
-    vectors["v(vin)"][vectors["time"] > 4e-6] = np.nan
+    vectors["v(vin)"][vectors["time"] > regulation.FULL["steady_1ma"][0] + 0.2e-6] = np.nan
     with pytest.raises(measure.MeasureError):
         regulation.figures(vectors, regulation.FULL, 3.3)
 
@@ -138,7 +138,7 @@ def test_loss_budget_adds_up():
 def test_stored_charge_counts_in_efficiency():
     # valleys that rise through the window: the output capacitor's gain is useful output
     train = pulse_train()
-    train = [(start, low + (0.002 * index if 2.3e-6 <= start < 4.7e-6 else 0)) for index, (start, low) in enumerate(train)]
+    train = [(start, low + (0.002 * index if 2.3e-6 <= start < 3.3e-6 else 0)) for index, (start, low) in enumerate(train)]
     assert regulation.figures(synthetic(train=train), regulation.FULL, 3.3)["efficiency_pct"] == pytest.approx(70.0, abs=0.01)
 
 

@@ -134,3 +134,24 @@ def test_logic_removed_but_cells_kept():
     cells = [line.split()[0] for line in lines if line.startswith("x")]
     assert cells == [line.split()[0] for line in (part.strip().lower() for part in fragment.split("\n")) if line.startswith("x")]
     assert any(line.startswith("vdrive_t4 trim_drive_t4 0 dc 0 pwl(") for line in lines)
+
+
+def test_sample_run_leaves_out_the_tap_settling():
+    values = log_values()
+    for name in ("up_tap", "up_final", "down_tap", "down_final"):
+        del values[name]
+    result = trim.figures(values, 1.8, settle=False)
+    assert "tap_error_mv" not in result
+    assert result["coarse_threshold_v"] == pytest.approx(1.2712)
+    assert result["step_mv"] == pytest.approx(4.1, abs=0.01)
+    with pytest.raises(SystemExit):
+        trim.figures(values, 1.8)
+
+
+def test_sample_deck_has_no_settling_transient():
+    parts = ("* header", "* netlist", "")
+    corner = trim.measure_deck(1.8, 3.3, parts)
+    sample = trim.measure_deck(1.8, 3.3, parts, settle=False)
+    assert "tran 0.2n 1700n" in corner and "up_tap" in corner
+    assert "tran 0.2n 1700n" not in sample and "up_tap" not in sample
+    assert sample.count("repeat") == corner.count("repeat") == 2
