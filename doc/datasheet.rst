@@ -11,19 +11,18 @@ against a 1.35 V reference on trim_ref.
 
 Unless a row says otherwise, figures come from transistor-level simulation with the PDK's
 models, with the power stage, gate driver and phase generator as drawn and extracted by Magic
-(capacitance only) and the comparators, divider and output capacitor as schematics. The source
-of each figure is named in the tables:
+(capacitance only) and the comparators, divider, output capacitor and vin decoupling as
+schematics. vin and vss reach the die through the board and package network given under
+operating conditions. The source of each figure is named in the tables:
 
 - CI run: the whole sign-off run (``signoff run signoff/autreg.toml`` and the other
-  configurations) of the clean-clone ``.ci/run`` of commit 4977a43, extracted core. Every figure
-  that the run of commit 8c7dfae also had came out the same.
-- model bench: the bench ``model`` of signoff/autreg.toml at each corner. It simulates the whole
-  circuit at 1 mA from near regulation at the corner's input (extracted core) and runs the
-  real-number model with parameters from block simulations at the same corner. The CI run and
-  ``make model-sweeps`` at commit 5c8d2e2 printed the same figures.
+  configurations) of the clean-clone ``.ci/run`` of commit e421b07, extracted core.
+- model bench: the bench ``model`` of signoff/autreg.toml at each corner, in the same CI run. It
+  simulates the whole circuit at 1 mA from near regulation at the corner's input (extracted core)
+  and runs the real-number model with parameters from block simulations at the same corner.
 - model sweeps: the real-number model over load, input and 1 ms records
-  (scripts/model_sweeps.py, ``make model-sweeps`` at commit 5c8d2e2), with the parameters of the
-  model bench at each corner.
+  (scripts/model_sweeps.py, ``make model-sweeps`` at commit e421b07), with the parameters of the model
+  bench at each corner.
 - flow: the bench ``flow`` of the CI run, which runs the OpenROAD flow scripts on the trim logic.
 
 The corners are tt (27 C, vddl 1.8 V), ss_hot (85 C, 1.71 V), ss_cold (-40 C, 1.71 V) and
@@ -99,7 +98,7 @@ otherwise.
      - 0.1 to 1 mA, all corners
      - 1.340
      - 1.340 to 1.358
-     - 1.363
+     - 1.364
      - V
      - CI run (typ: model bench)
    * - output valley with mismatch
@@ -112,65 +111,72 @@ otherwise.
    * - ripple
      - 0.1 to 1 mA
      - 25.6
-     - 60.2 (1 mA)
-     - 94.6
+     - 62.1 (1 mA)
+     - 95.6
      - mVpp
      - CI run
    * - efficiency at 1 mA
      - both supplies
-     - 67.9
-     - 71.5
-     - 72.2
+     - 67.5
+     - 71.4
+     - 71.9
      - %
      - CI run (typ: model bench)
    * - efficiency at 1 mA, 3.0 V
      - tt, stretch goal of 75% missed
      -
-     - 70.1
+     - 69.8
      -
      - %
      - CI run
    * - undershoot, 0.1 to 1 mA step
      - 10 ns edge
-     - 5.2
-     - 5.2 to 17.3
-     - 21.5
+     - 4.1
+     - 4.1 to 19.8
+     - 22.0
      - mV
      - CI run
    * - start-up to a 1.32 V valley
      - 1 mA from enable
      - 0.43
-     - 0.53 to 0.83
+     - 0.58 to 0.78
      - 0.96
      - us
      - CI run
-   * - peak input current at start-up
+   * - peak package current at start-up
      - 1 mA from enable
-     - 35.3
-     - 41.0 to 59.2
-     - 69.9
+     - 43.6
+     - 50.3 to 72.0
+     - 84.8
      - mA
      - CI run (regulation)
    * - no-load power, both supplies
-     - tt, 3.3 V
+     - tt, 3.3 V, idle trim logic counted
      -
-     - 32.2
+     - 35.9
      -
      - uW
      - CI run
    * - pulse rate at 1 mA
      - 3.0 and 3.6 V
      - 3.33
-     - 5.93 (3.3 V)
-     - 13.3
+     - 5.71 (3.3 V)
+     - 12.86
      - MHz
      - CI run (typ: model bench)
    * - logic supply power at 1 mA
-     - vddl
-     - 11.1
-     - 13.4 to 25.8
-     - 30.2
+     - vddl, trim logic not counted
+     - 12.3
+     - 15.1 to 27.8
+     - 32.8
      - uW
+     - CI run (regulation)
+   * - die vin swing at 1 mA
+     - peak to peak, against the die's vss
+     - 0.022
+     - 0.025 to 0.085
+     - 0.111
+     - V
      - CI run (regulation)
    * - divider current at 1.35 V
      - from vout
@@ -207,6 +213,13 @@ otherwise.
      -
      - mV
      - CI run
+   * - coarse threshold at the output
+     - no mismatch; 1.221 V at 3 sigma of 30 samples at tt
+     - 1.185
+     - 1.205
+     - 1.213
+     - V
+     - CI run (trim)
    * - output current at 1.32 V
      - from 3.0 V
      - 1.96
@@ -217,10 +230,24 @@ otherwise.
    * - vout with en low, supplies in either order
      -
      -
-     - 0.121
+     - 0.122
      - 0.152
      - mV
      - CI run (supply_order)
+   * - hold-off trip, vddl falling
+     - 0.3 V/us, 3.0 and 3.6 V
+     - 1.239
+     - 1.259 to 1.401
+     - 1.492
+     - V
+     - CI run (brownout)
+   * - hold-off release, vddl rising
+     - 0.3 V/us, 3.0 and 3.6 V
+     - 1.407
+     - 1.407 to 1.546
+     - 1.630
+     - V
+     - CI run (brownout)
 
 Not characterised: the current drawn with en low, the output noise (ngspice devices are silent
 in transient), the rejection of vin ripple, and operation with the clock stopped high.
@@ -228,50 +255,52 @@ in transient), the rejection of vin ripple, and operation with the clock stopped
 Efficiency
 ----------
 
-The efficiency at 1 mA, counting both supplies, is 67.9% at ff_cold and 3.6 V, the lowest
-corner, and 72.2% at ss_cold and 3.0 V (CI run). At 3.6 V about 410 uW are the ratio loss of
+The efficiency at 1 mA, counting both supplies, is 67.5% at ff_cold and 3.6 V, the lowest
+corner, and 71.9% at ss_cold and 3.0 V (CI run). At 3.6 V 390 to 440 uW are the ratio loss of
 regulating 1.35 V below half the input, the largest term at every corner. At 3.0 V the drivers'
-charge of about 3.1 pF times vin per pulse is the largest, and the pulse rate sets the order of
-the corners. The loss budget at each corner is in the design notes.
+charge of 3.1 to 3.2 pF times vin per pulse is the largest, and the pulse rate sets the order of
+the corners. The loss budget at each corner is in the design notes. The regulation bench runs
+the trim logic in ngspice's d_cosim, which draws nothing, so these figures leave out the idle
+logic's 0.56 uW (tt, no-load bench), about 0.02 points.
 
 .. image:: model_efficiency.png
 
 Efficiency against load and input comes from the real-number model, which agrees with the
-transistors at 1 mA within 0.44 points at every corner:
+transistors at 1 mA within 0.40 points at every corner (model bench, CI run):
 
 =======  =====  ===================  ===================  ==========================  ========
 corner   input  model (%)            transistors (%)      pulses model / circuit      code
                                                           (MHz)
 =======  =====  ===================  ===================  ==========================  ========
-tt       3.3 V  71.60                71.53                5.93 / 5.93                 17
-ss_hot   3.0 V  70.36                69.92                12.00 / 12.26               16
-ss_cold  3.0 V  72.18                72.19                10.91 / 10.67               16
-ff_cold  3.6 V  67.73                67.86                4.35 / 4.29                 19
+tt       3.3 V  71.35                71.41                5.93 / 5.71                 17
+ss_hot   3.0 V  70.06                69.66                12.00 / 12.26               16
+ss_cold  3.0 V  71.86                71.82                10.91 / 10.97               16
+ff_cold  3.6 V  67.42                67.54                4.35 / 4.29                 19
 =======  =====  ===================  ===================  ==========================  ========
 
 .. include:: model_tables.rst
 
 The tables mark with "(miss)" each point that misses a limit of the specification. The
-efficiency limit of 62% holds at 1 mA only: at 0.1 mA the model gives 58.3 to 65.8%, because the
-logic and divider power (25 to 46 uW) does not scale with the load.
+efficiency limit of 62% holds at 1 mA only: at 0.1 mA the model gives 56.8 to 64.8%, because the
+logic and divider power, a few tens of microwatts, does not scale with the load.
 
 Ripple and load step
 --------------------
 
 Ripple grows with the input, since each pulse moves the charge of (vin - 2 vout) on the flying
-capacitor: about 28 mVpp at 3.0 V, 60 mVpp at 3.3 V and 94 mVpp at 3.6 V at every corner (CI
-run). The output valley stays within 1.340 to 1.363 V across load, input and corner. A step
-from 0.1 to 1 mA with a 10 ns edge takes the output at most 21.5 mV below the valley before it,
+capacitor: about 28 mVpp at 3.0 V, 62 mVpp at 3.3 V and 87 to 96 mVpp at 3.6 V at every corner
+(CI run). The output valley stays within 1.340 to 1.364 V across load, input and corner. A step
+from 0.1 to 1 mA with a 10 ns edge takes the output at most 22.0 mV below the valley before it,
 because the comparator acts within one clock.
 
 .. image:: model_ripple.png
 
 The 1 ms record is from the model at tt and 3.3 V, with the load stepped between 0.1 and 1 mA
-every 100 us. Its largest ripple, 60.0 mVpp, is that of the transistors at the same point
-(60.2 mVpp, CI run). At constant 1 mA the model's ripple reads 7 to 24% below the transistors'
+every 100 us. Its largest ripple, 60.0 mVpp, is near that of the transistors at the same point
+(62.1 mVpp, CI run). At constant 1 mA the model's ripple reads 7 to 24% below the transistors'
 (model bench), since it has no package or wiring in the phase loops. Its undershoot is the worst
-of ten steps in each record, 13.2 to 21.9 mV, while the transistors' single step gives 5.2 to
-21.5 mV depending on where in the pulse pattern it lands.
+of ten steps in each record, 14.5 to 22.0 mV, while the transistors' single step gives 4.1 to
+22.0 mV depending on where in the pulse pattern it lands.
 
 Start-up and recovery
 ---------------------
@@ -279,8 +308,10 @@ Start-up and recovery
 From en rising with a 1 mA load the output valley reaches 1.32 V within 0.96 us at every corner
 (CI run). While the output is below about 1.2 V, a second comparator on the divider holds the
 main part of S3 off, so that the flying capacitor's bottom plate stays above -0.3 V (at least
--0.251 V from enable, -0.260 V through a stopped clock, a 14 mA overload and en pulsed low). The
-limit is released within 0.75 us of enable.
+-0.249 V from enable, -0.259 V through a stopped clock, a 14 mA overload and en pulsed low, CI
+run). The limit is released within 0.75 us of enable. The threshold is 1.185 to 1.213 V of
+output at the corners and 1.221 V at three sigma of the trim bench's mismatch samples, at least
+119 mV under the lowest valley in regulation.
 
 Trim procedure
 --------------
@@ -300,22 +331,23 @@ Trim runs once at test, at 27 C and 3.3 V with trim_ref at 1.35 V:
 
 The step between codes is 4.52 to 4.57 mV at the output and codes 0 to 31 span 1.288 to 1.429 V
 of output threshold, which covers the untrimmed error by 36.7 mV at three sigma. The search's
-logic passes its own bench around the model (5,756 checks, no failure), no output is unknown
+logic passes its own bench around the model (5,939 checks, no failure), no output is unknown
 after reset (CI run), and the logic is placed and routed by the OpenROAD flow scripts with no
-violation and 12.19 ns of setup and 0.20 ns of hold slack at the slow and fast corners with a 5%
+violation and 10.12 ns of setup and 0.22 ns of hold slack at the slow and fast corners with a 5%
 derate (flow).
 
 Area
 ----
 
-The drawn core (power stage, gate driver, phase generator and their routes) is 300.5 by
-375.2 um, 112,740 um2 (signoff's LVS area). The comparators, divider, output capacitor and trim
-logic are not drawn, so the macro's area is an estimate. The MIM areas are summed from the
-netlists: 1,250,000 um2 for the output capacitor and 40,032 um2 for the two comparators' vref
-decoupling. The routed trim logic is 3,697 um2 (a 60.8 um square, flow). The divider (251 poly
-units and 97 transistors) and the comparators' other devices get a hand allowance of 6,000 um2,
-which no layout has checked, and the MIM arrays 4% for their spacing. That gives about
-1.46 mm2, of which the output capacitor is almost 90%.
+The drawn core (power stage, gate driver, phase generator and their routes) is 351.1 by
+376.4 um, 132,160 um2 (signoff's LVS area). The comparators, divider, output capacitor, vin
+decoupling and trim logic are not drawn, so the macro's area is an estimate. The MIM areas are
+summed from the netlists: 1,250,000 um2 for the output capacitor and 40,032 um2 for the two
+comparators' vref decoupling. The routed trim logic is 3,919 um2 (a 62.6 um square, flow). The
+divider (251 poly units and 97 transistors) and the comparators' other devices get a hand
+allowance of 6,000 um2, which no layout has checked, and the MIM arrays 4% for their spacing.
+That gives about 1.48 mm2, of which the output capacitor is over 80%. The vin decoupling's
+120,000 um2 of thick-oxide gate is meant to lie under the output capacitor and is not added.
 
 Integration notes
 -----------------

@@ -839,7 +839,7 @@ edge charges from vin (g2, 0.58 pF), so that the edge current comes from beside 
 than through the supply bus.
 
 Core on a resistance extraction
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make core-rc`` runs signoff/rc/core.toml, a copy of the core's configuration with
 ``parasitics = "rc"`` and the core bench alone, outside CI. Its run on the core with the power-on
@@ -920,6 +920,10 @@ ff_cold  3.6   0               0               1.424 V       1.546 V      134 s
 
 The smallest margin of the bench's falling trip over the shifters' limit is 50 mV (ss_cold, 3.0
 V), and the latest release is 81 mV under 1.71 V (ss_cold, 3.6 V).
+
+These runs stood the coarse decision in at 1.27 V. The clean-clone CI run of commit e421b07, with
+the power-on assist and the 1.20 V stand-in, read no overlap at any corner or input and the same
+trips within 2.1 mV.
 
 The other rows of the changed cells, from `signoff run` of their configurations on the new layout:
 the core's dead times are 1.507 ns (ff_cold) to 2.613 ns (ss_hot), the ph1 and ph2 routes differ
@@ -1171,6 +1175,14 @@ check:
   3.6 V and up to 13 at 3.0 V, so either window's figure moves with where its pulses fall. The
   lowest valley of ss_cold at 3.6 V read 1.3460 V instead of 1.3390 V, because the lower valley
   had fallen in the later window.
+
+The clean-clone ``.ci/run`` of commit e421b07, with both cuts, passed in 35 min 20 s: 2,001 s
+for signoff/autreg.toml (1,846 s of rows, 155 s of faults). Its run folders add up to about
+14,500 CPU seconds: regulation 6,776, recovery 2,573, trim 2,344, model 781, no_load 767,
+brownout 569, function 408, supply_order 173 and the flow 73. Benches that the cuts did not
+touch also ran faster than in the run before (recovery by 15%, model by 22%, no_load by 29%),
+and the function bench 11% slower, so the machine's speed moved between the runs, and only
+about 1,800 to 2,500 of the 4,700 CPU seconds saved are the cuts'.
 
 Trim logic power and reset
 --------------------------

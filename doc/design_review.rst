@@ -56,15 +56,19 @@ First review
      - serious (confirmed: the whole run of commit 9430d80 took 45 min 48 s on 8 cores, and
        clean-clone ``.ci/run`` runs took 30 min 5 s and 41 min 3 s; with the drawn core a
        clean-clone runs of commits 221c31c, 758bd3d and 8c7dfae took 26 min 1 s, 26 min 33 s and
-       24 min 24 s)
+       24 min 24 s; with the model, logic and flow benches that of commit 4977a43 took 41 min 45 s,
+       and with the supply benches those of commits 0cce0c5 and e421b07 took 45 min 54 s and
+       35 min 20 s, the last clean-clone run)
      - The sampled rows run at the typical corner only. A mismatch run of the regulation bench
        skips the load step, and the divider current shortens the no-load skip period. The KLU
        solver and a shorter no-load run cut the whole run from 18,300 to 15,700 CPU-seconds, with
        the truncation-error factor of 1 in every bench adding to it. Then the function bench
        from near regulation, the merged extraction of the core and the phase generator without
-       its counter brought CI under the 30-minute aim (L3).
+       its counter brought CI under the 30-minute aim (L3). After the supply benches a trim
+       mismatch sample leaves out the tap settling and the regulation bench's 1 mA window starts
+       earlier (P4).
      - wall time of each configuration, printed by ``.ci/run``; the README and the design notes
-       ("CI time over its aim") give the whole-run times
+       ("CI time over its aim", "CI time with the supplies") give the whole-run times
    * - R5
      - Ripple at ff_cold, 3.6 V with a 170 pF flying capacitor and 0.2 ohm of output capacitor
        resistance comes to about 140 mV against 150 mV.

@@ -10,7 +10,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
-from regulation import BOTTOM_PLATE, GATE  # noqa: E402
+from regulation import BOTTOM_PLATE, GATE, die_voltage  # noqa: E402
 
 
 def main():
@@ -23,15 +23,15 @@ def main():
     time = 1e6 * measure.vector(vectors, "time")
 
     figure, (upper, middle, lower) = plt.subplots(3, 1, figsize=(9, 7), sharex=True)
-    upper.plot(time, measure.vector(vectors, "v(vout)"), linewidth=0.6)
+    upper.plot(time, die_voltage(vectors, "v(vout)"), linewidth=0.6)
     upper.axhline(1.32, color="gray", linestyle=":", linewidth=0.8)
     upper.axhline(1.38, color="gray", linestyle=":", linewidth=0.8)
-    upper.set_ylabel("vout (V)")
+    upper.set_ylabel("vout - vss_die (V)")
     upper.set_ylim(1.1, 1.6)
     middle.plot(time, 1e3 * measure.vector(vectors, "i(vsense)"), linewidth=0.8)
     middle.set_ylabel("load (mA)")
-    lower.plot(time, measure.vector(vectors, GATE), linewidth=0.4, label="g2 (phase 1)")
-    lower.plot(time, measure.vector(vectors, BOTTOM_PLATE), linewidth=0.4, label="cb")
+    lower.plot(time, die_voltage(vectors, GATE), linewidth=0.4, label="g2 (phase 1)")
+    lower.plot(time, die_voltage(vectors, BOTTOM_PLATE), linewidth=0.4, label="cb")
     lower.set_ylabel("V")
     lower.set_xlabel("time after trim (us)")
     lower.legend(loc="upper right", fontsize=8)

@@ -128,73 +128,75 @@ efficiency against load and input, ripple records, the trim procedure and the ar
 with the run that made it. The tables below are the sign-off figures in full.
 
 The figures come from transistor-level simulation with the PDK's models at the corners of
-signoff/autreg.limits.toml. "Extracted" means the whole converter with the drawn core as
-extracted by Magic (capacitance only, fingers merged) and the comparators, divider and output
-capacitor as schematics; these are the figures that sign-off judges, from the clean-clone
-`.ci/run` of commit 4977a43 (whole sign-off run, SIGNOFF PASS for signoff/autreg.toml, every row
-met but the stretch row efficiency_3v0_tt, which gates nothing). The run of commit 8c7dfae gave exactly the same figures for every row that both had, and
-those of commits 221c31c and 758bd3d the same but for the recovery rows, whose events were since
-lengthened. "Schematic" means the same benches with every block as its schematic, from
-`signoff sim signoff/autreg.toml regulation recovery function no_load --schematic --samples 0` at
-commit 8d38edd, whose recovery events were the earlier, shorter ones. The drawn blocks' schematics carry no wiring capacitance since they were drawn, so
-cb has no load beyond its devices there and dips further than on the extraction. Each cell gives
-the 3.0 V and then the 3.6 V run, extracted first and schematic in parentheses.
+signoff/autreg.limits.toml. They are the whole converter with the drawn core as extracted by
+Magic (capacitance only, fingers merged) and the comparators, divider, output capacitor and vin
+decoupling as schematics, fed through the board and package network, from the clean-clone
+`.ci/run` of commit e421b07 (whole sign-off run, SIGNOFF PASS for signoff/autreg.toml, every row
+met but the stretch row efficiency_3v0_tt, which gates nothing). Each cell gives the 3.0 V and
+then the 3.6 V run. The schematic-only runs that earlier versions of this table carried were not
+repeated with the supply network.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| lowest valley, 0.1 to 1 mA (V) | 1.343 / 1.343 (1.343 / 1.348) | 1.347 / 1.341 (1.348 / 1.342) | 1.344 / 1.343 (1.344 / 1.342) | 1.344 / 1.340 (1.345 / 1.340) | at least 1.32 |
-| highest valley, 0.1 to 1 mA (V) | 1.362 / 1.361 (1.363 / 1.362) | 1.361 / 1.360 (1.362 / 1.361) | 1.360 / 1.359 (1.361 / 1.359) | 1.363 / 1.361 (1.364 / 1.362) | at most 1.38 |
-| largest ripple (mVpp) | 28 / 94 (27 / 90) | 26 / 90 (25 / 88) | 28 / 94 (28 / 91) | 29 / 95 (29 / 92) | at most 150 |
-| efficiency at 1 mA, both supplies (%) | 70.1 / 68.9 (73.8 / 70.0) | 70.1 / 69.1 (73.8 / 70.3) | 72.2 / 69.8 (75.7 / 70.8) | 68.5 / 67.9 (72.4 / 69.2) | at least 62 |
-| undershoot, 0.1 to 1 mA step (mV) | 17.3 / 5.2 (18.5 / 11.0) | 17.1 / 13.8 (15.1 / 16.9) | 15.2 / 10.6 (14.8 / 14.6) | 19.3 / 21.5 (19.2 / 16.0) | at most 60 |
-| start-up to a 1.32 V valley (us) | 0.83 / 0.53 (0.83 / 0.53) | 0.96 / 0.53 (0.96 / 0.53) | 0.78 / 0.58 (0.76 / 0.58) | 0.68 / 0.43 (0.73 / 0.38) | at most 10 |
-| lowest cb from enable (V) | -0.147 / -0.241 (-0.254 / -0.271) | -0.156 / -0.251 (-0.236 / -0.251) | -0.131 / -0.214 (-0.260 / -0.284) | -0.136 / -0.249 (-0.280 / -0.301) | at least -0.3 |
-| lowest cb through the recovery events (V) | -0.161 / -0.260 (-0.255 / -0.271) | -0.137 / -0.260 (-0.236 / -0.260) | -0.156 / -0.235 (-0.262 / -0.285) | -0.169 / -0.257 (-0.280 / -0.300) | at least -0.3 |
-| smallest drop of the three recovery events (mV) | 326 / 328 | 271 / 294 | 290 / 294 | 369 / 369 | at least 250 (own row) |
-| phase-2 limit released after enable (us) | 0.60 / 0.35 (0.60 / 0.35) | 0.75 / 0.40 (0.75 / 0.40) | 0.60 / 0.35 (0.60 / 0.35) | 0.50 / 0.30 (0.55 / 0.35) | at most 4 |
+| lowest valley, 0.1 to 1 mA (V) | 1.344 / 1.345 | 1.348 / 1.342 | 1.343 / 1.345 | 1.340 / 1.340 | at least 1.32 |
+| highest valley, 0.1 to 1 mA (V) | 1.362 / 1.360 | 1.361 / 1.360 | 1.360 / 1.359 | 1.364 / 1.363 | at most 1.38 |
+| largest ripple (mVpp) | 28 / 94 | 26 / 91 | 28 / 94 | 29 / 96 | at most 150 |
+| efficiency at 1 mA, both supplies (%) | 69.8 / 68.4 | 69.8 / 69.0 | 71.9 / 69.8 | 68.4 / 67.5 | at least 62 |
+| undershoot, 0.1 to 1 mA step (mV) | 19.8 / 4.1 | 17.1 / 18.8 | 18.6 / 8.6 | 21.3 / 22.0 | at most 60 |
+| start-up to a 1.32 V valley (us) | 0.78 / 0.58 | 0.96 / 0.53 | 0.76 / 0.58 | 0.68 / 0.43 | at most 10 |
+| lowest cb from enable (V) | -0.146 / -0.239 | -0.157 / -0.249 | -0.128 / -0.213 | -0.133 / -0.245 | at least -0.3 (own row) |
+| lowest cb through the recovery events (V) | -0.159 / -0.259 | -0.136 / -0.259 | -0.153 / -0.233 | -0.165 / -0.255 | at least -0.3 (own row) |
+| smallest drop of the three recovery events (mV) | 326 / 328 | 271 / 294 | 290 / 289 | 369 / 369 | at least 250 (own row) |
+| phase-2 limit released after enable (us) | 0.60 / 0.35 | 0.75 / 0.40 | 0.60 / 0.35 | 0.50 / 0.30 | at most 4 (own row) |
+| die vin swing at 1 mA, peak to peak (V) | 0.025 / 0.085 | 0.022 / 0.068 | 0.027 / 0.096 | 0.033 / 0.111 | at most 0.3 (own row) |
+| charge with both gates of S1 and S3, or S2 and S4, on through a vddl and a vin dip (pC) | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | at most 1 each (own rows) |
+| hold-off trip, vddl falling / rising at 0.3 V/us, 3.0 V (V) | 1.259 / 1.407 | 1.239 / 1.412 | 1.349 / 1.488 | 1.286 / 1.411 | |
+| hold-off trip, vddl falling / rising at 0.3 V/us, 3.6 V (V) | 1.401 / 1.546 | 1.389 / 1.554 | 1.492 / 1.630 | 1.422 / 1.546 | |
 
-Other figures, extracted core, from the same clean-clone run unless the row says otherwise:
+Other figures, from the same run:
 
 | figure | value |
 |---|---|
-| function bench valley, code 16, 0.5 mA, from near regulation | 1.349 V tt, 1.352 V ss_hot, 1.350 V ss_cold, 1.339 V ff_cold |
-| regulation at tt, 3.3 V (stretch rows) | valleys 1.340 to 1.360 V, ripple 60 mV (stretch row met), efficiency 71.4% |
-| efficiency at tt, 3.0 V (stretch row, at least 75%) | 70.1%, missed (73.8% on the schematic) |
-| no-load power, tt, 3.3 V | 32.2 uW |
+| function bench valley, code 16, 0.5 mA, from near regulation | 1.347 V tt, 1.352 V ss_hot, 1.350 V ss_cold, 1.338 V ff_cold |
+| regulation at tt, 3.3 V (stretch rows) | valleys 1.340 to 1.362 V, ripple 62.1 mV (stretch row met), efficiency 71.4% |
+| efficiency at tt, 3.0 V (stretch row, at least 75%) | 69.8%, missed |
+| no-load power, tt, 3.3 V | 35.93 uW: converter 35.37 uW, idle trim logic 0.56 uW |
 | mismatch samples (32, at -40 and 85 C, 3.0 and 3.6 V) | valleys 1.337 to 1.371 V |
 | largest trim step (schematic divider) | 4.57 mV (ss_hot) |
 | trim span margin, 3 sigma of 30 samples | 36.7 mV |
-| tap error 75 ns after an 8-code step | 0.0012 mV (ss_cold, the largest) |
+| coarse threshold referred to the output | 1.185 V (ss_hot) to 1.213 V (ff_cold); 1.221 V at three sigma of 30 samples at tt (own rows, at most 1.30 V) |
+| tap error 75 ns after an 8-code step | 0.0043 mV (ss_cold, the largest) |
 | vout with en low, supplies in either order, trim_ref low or at 1.35 V | 0.152 mV peak (ff_cold, the largest) |
-| die vin swing at 1 mA, model bench's steady window | 2.90 to 3.14 V at ss_cold and 3.0 V, 3.15 to 3.46 V at tt and 3.3 V, 3.32 to 3.84 V at ff_cold and 3.6 V |
-| planted faults | swapped_comparator_inputs caught by function_tt; s2_gate_on_s4_channel caught by the core's LVS; sar_slip and divider_segments_halved, added later, are in the next table |
+| peak package current from enable at 1 mA | 43.6 to 84.8 mA (ss_hot, 3.0 V to ff_cold, 3.6 V) |
+| planted faults | swapped_comparator_inputs caught by function_tt; sar_slip caught by logic_bench; divider_segments_halved caught by trim_step and, on the model's own divider parameters, by model_trim_step; s2_gate_on_s4_channel caught by the core's LVS |
 
 The model, the trim logic's bench and its flow, from the same run:
 
 | figure | value |
 |---|---|
-| model efficiency at 1 mA against the circuit's, at the corner's input | 0.08 (tt), 0.44 (ss_hot), 0.01 (ss_cold), 0.13 (ff_cold) points |
-| logic bench failures, unknown outputs after reset | 0, 0 (5,756 checks and 11 output bits in the logic bench run of commit e4a3d93) |
-| flow violations, worst setup and hold slack (slow and fast, 5% derate) | 0, 12.19 ns, 0.20 ns |
-| planted fault sar_slip (the next trial code built from trim, not the resolved code) | 447 failures, caught by logic_bench |
-| planted fault divider_segments_halved (two units in each trim segment) | trim step 9.64 to 9.69 mV, caught by trim_step; the model's ratio_step read -0.00381 against -0.00202 in a model bench run at tt on a patched copy |
+| model efficiency at 1 mA against the circuit's, at the corner's input | 0.06 (tt), 0.40 (ss_hot), 0.04 (ss_cold), 0.12 (ff_cold) points |
+| the model's own largest trim step | 4.55 mV at tt (own row, at most 6 mV) |
+| logic bench failures, unknown outputs after reset | 0, 0 (20 output bits in the reset test) |
+| flow violations, worst setup and hold slack (slow and fast, 5% derate) | 0, 10.12 ns, 0.22 ns |
 
 The drawn cells' own rows, on their extractions, from the same run:
 
 | cell | row | worst | limit |
 |---|---|---|---|
 | power_stage | output current at 1.32 V from 3.0 V | 1.96 mA (ff_cold) | at least 1.5 mA |
-| gate_driver | switched charge per pulse over vin, switches as loads | 3.12 pF (ff_cold), pending | at most 2.0 pF |
+| gate_driver | switched charge per pulse over vin, switches as loads | 3.15 pF (ff_cold), pending | at most 2.0 pF |
 | phase_gen | decision to phase-1 output | 2.00 ns (ss_hot) | at most 2 ns |
-| core | dead time at the switch gates, four transitions | 1.47 ns (ff_cold) to 2.55 ns (ss_hot) | 1 to 3 ns |
-| core | delay added by the ph1 and ph2 routes, difference | 6.9 ps (ff_cold) | at most 50 ps |
+| core | dead time at the switch gates, four transitions | 1.49 ns (ff_cold) to 2.61 ns (ss_hot) | 1 to 3 ns |
+| core | delay added by the ph1 and ph2 routes, difference | 12.6 ps (tt) | at most 50 ps |
 | core | cb to everything but ct (own row) | 1.62 pF (ss_hot) | at most 2 pF |
 
 The capacitance bench of signoff/core.toml reads the extracted core's nets at 100 MHz: the switch
 gates are 0.51 pF (g1), 0.58 (g2), 0.30 (g3), 0.12 (g3s) and 0.46 pF (g4), 1.97 pF in all, ct has
-0.50 pF and cb 1.60 pF to everything but each other (tt; `signoff sim signoff/core.toml capacitance
-core` at every corner). The core bench counts 3.0 to 3.3 pF times vin of charge per pulse from the
-drivers' supply, so about 1.2 pF of the switched charge is in the drivers' own stages.
+0.50 pF and cb 1.60 pF to everything but each other (tt; `signoff sim signoff/core.toml
+capacitance` on the extracted core). The regulation bench counts 3.12 to 3.50 pF times vin of
+charge per pulse from the drivers' supply, so over 1.1 pF of the switched charge is in the
+drivers' own stages. `make core-rc` runs the core bench on a resistance-and-capacitance
+extraction; its dead times and route skew are in the design notes beside these.
 
 Each design failure met on the way is in doc/design_notes.rst, with the loss budget at every
 corner and the crossings of the specification's ranges, and the plan reviews' failing cases are
@@ -202,17 +204,15 @@ in doc/design_review.rst. What is not met or not built stands in signoff/pending
 
 ![vout, load and switch gates, regulation bench at tt and 3.6 V](doc/regulation_tt_3v6.png)
 
-The plot is of the tt, 3.6 V regulation run of the clean-clone run of commit 221c31c (extracted
-core), drawn by scripts/plot_regulation.py.
+The plot is of the tt, 3.6 V regulation run of the clean-clone run of commit e421b07 (extracted
+core, voltages against the die's vss), drawn by scripts/plot_regulation.py.
 
-The clean-clone `.ci/run` of commit 4977a43 took 41 min 45 s on 8 cores: 2,364 s for
-signoff/autreg.toml (170 s of it the three planted faults), 58 s for core, 34 s for power_stage
-and 10 to 11 s each for gate_driver and phase_gen. That is over the 30-minute aim and under the
-60-minute limit. The benches that the run of commit 8c7dfae also had took 1.5 times its CPU time
-(regulation 8,809 against 5,714 s, recovery 2,557 against 1,546 s) on the same circuits, so the
-machine ran slower; the model, logic and flow benches and the two new faults add about
-1,200 CPU seconds, about 2.5 minutes on 8 cores. The run of commit 8c7dfae took 24 min 24 s.
-`.ci/run` prints the wall time of each configuration.
+The clean-clone `.ci/run` of commit e421b07 took 35 min 20 s on 8 cores: 2,001 s for
+signoff/autreg.toml (155 s of it the four planted faults), 43 s for core, 29 s for power_stage
+and 8 to 9 s each for gate_driver and phase_gen. The benches of signoff/autreg.toml took about
+14,500 CPU seconds. The run before it, of commit 0cce0c5, took 45 min 54 s; the design notes
+("CI time with the supplies") give the two cuts that followed. `.ci/run` prints the wall time of
+each configuration.
 
 ## Setting up and running
 
