@@ -23,9 +23,10 @@ xbpulse pulse_drive 0 0 vtester vtester pulse sky130_fd_sc_hd__buf_2
 xben vtester 0 0 vtester vtester en sky130_fd_sc_hd__buf_2
 xbsel 0 0 0 vtester vtester sel_ref sky130_fd_sc_hd__buf_2
 
-* coarse decision from the output against 1.20 V, near the trim bench's coarse threshold at tt,
-* so that the restart after a brownout runs the phase-2 limit as the coarse comparator would
-bcoarse_drive coarse_drive 0 v='{vddl} * 0.5 * (1 - tanh((v(vout) - 1.20) / 0.005))'
+* coarse decision from the output against the die's vss at 1.20 V, near the trim bench's coarse
+* threshold at tt, so that the restart after a brownout runs the phase-2 limit as the coarse
+* comparator would
+bcoarse_drive coarse_drive 0 v='{vddl} * 0.5 * (1 - tanh((v(vout) - v(vss) - 1.20) / 0.005))'
 xbcoarse coarse_drive 0 0 vtester vtester coarse sky130_fd_sc_hd__buf_2
 
 * output capacitor and 1 mA load on the die's ground

@@ -26,8 +26,8 @@ xhyst_switch detect_a detect_b detect_p vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 
 * about 0.9 of vin while vddl is missing, and por pulls detect_b low, so hold follows vin.
 * 16 um2 of gate, about 45 fF, several times por's own load
 xpor_cap por vin por por sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* vddl above about 0.7 V keeps por at vss, so the assist acts only while vddl is missing and
-* vin edges do not reach detect_b in operation; long, as it only holds a quiet node
+* vddl above this nfet's threshold keeps por at vss, so the assist acts only while vddl is
+* missing and vin edges do not reach detect_b in operation; weak, as it only holds a quiet node
 xpor_clear por vddl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4 ps=1.4
 * twice the hold buffer's 1 um pfet, which pulls detect_b up while detect still lags
 xpor_hold detect_b por vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.6 ps=4.6

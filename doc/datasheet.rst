@@ -354,21 +354,21 @@ Integration notes
 
 Each phase-1 interval draws a current pulse of a few nanoseconds from vin. On the die, vin_decap
 (348 pF of thick-oxide MOS capacitance behind 2 ohm) damps the package loop, so that with the
-simulated board and package network the die's vin swings 0.025 V peak to peak at 3.0 V and
-0.086 V at 3.6 V against the die's vss at 1 mA and tt (regulation bench, steady 1 mA window,
-`signoff sim` at tt on the extracted core). The board capacitor
-must sit next to the pin, and the package inductance should not exceed 2 nH on each of vin and
+simulated board and package network the die's vin swings at most 0.111 V peak to peak against
+the die's vss at 1 mA (ff_cold, 3.6 V; 0.025 and 0.085 V at tt, 3.0 and 3.6 V; CI run,
+regulation bench's steady 1 mA window, extracted core). The board capacitor must sit next to the
+pin, and the package inductance should not exceed 2 nH on each of vin and
 vss.
 
 vin and vddl may come up in either order. With en low, vout stays within 0.152 mV of
 0 V while they do, with trim_ref low or at 1.35 V, because the divider's select switches and the
-drivers are held off until vddl is valid (supply_order bench at every corner, `signoff sim` on
-the extracted core).
+drivers are held off until vddl is valid (CI run, supply_order bench at every corner, extracted
+core).
 
 vddl may dip with en high and the clock running. The gate driver holds every switch off from
 1.24 to 1.49 V of vddl down and releases them at 1.41 to 1.63 V on the way up (falling and
-rising trips over the corners and both inputs, ramped at 0.3 V/us, brownout bench on the
-extracted core, design notes, "Logic-rail brown-out"), above the level at
+rising trips over the corners and both inputs, ramped at 0.3 V/us, CI run, brownout bench on
+the extracted core), above the level at
 which the level shifters stop keeping the dead times. No charge flows while both switches of a
 phase pair are on. ready is low while the switches are held and resets the trim logic, so after
 a dip the converter stays off until the trim code is loaded again or a search is run. vddl must

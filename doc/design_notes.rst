@@ -842,7 +842,9 @@ Core on a resistance extraction
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make core-rc`` runs signoff/rc/core.toml, a copy of the core's configuration with
-``parasitics = "rc"`` and the core bench alone, outside CI. Its run on the core with the power-on
+``parasitics = "rc"`` and the core bench alone, outside CI. Its first run failed only on the
+pending row core:spec:cb_capacitance, which the capacitance bench met again (1.58 to 1.62 pF), and
+the row was removed. Its run on the core with the power-on
 assist (DRC, LVS and extraction passed, 195 s for the four corners on two cores) is set beside
 `signoff run signoff/core.toml --only spec` on the capacitance-only extraction of the same
 layout. Dead times are in ns, at the switch gates, and skew is the difference of the delays that
@@ -1013,7 +1015,8 @@ to 1.22 V. Its comment, which said the detector was the gate driver's, was corre
 Coarse threshold
 ----------------
 
-The trim bench bisects the output voltage, with sel_ref low and the code at 16, at which the
+The trim bench bisects the output voltage, with sel_ref low and the code at 14 (the coarse tap
+is a fixed string node, so the code does not move it), at which the
 coarse comparator's decision at the falling clock edge changes, and prints it as
 coarse_threshold_v, at every corner and in each of its 30 mismatch samples. `signoff sim
 signoff/autreg.toml trim --corner tt --samples 30 -j 2` (schematic divider and comparators, 2,806
@@ -1150,18 +1153,21 @@ CI time with the supplies
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Before the supply work the whole configuration took about 16,570 CPU seconds (clean-clone run of
-commit 4977a43). The new benches were timed at tt first, each run on one core: brownout 75 s a
-run (eight runs), supply_order 44 s, the logic deck of the no-load bench 31 s, and the supply
-network about a tenth more on every whole-converter run. The estimate was about 18,500 CPU
-seconds, 39 minutes on 8 cores at best.
+commit 4977a43). The new parts had been timed on their own first: the brownout bench at every
+corner (118 to 164 s a run, 1,112 s for its eight runs, table under "Figures"), the logic deck of
+the no-load bench (31 s at tt) and the supply network (about a tenth more on the function and
+regulation benches). Added to the 16,570 CPU seconds they come to about 19,000 CPU seconds, 40
+minutes on 8 cores at best. That sum was made only after the benches were in the
+configuration, when the first clean-clone run below had come back over the limit, and at tt
+this session's runs took brownout 75 s a run, supply_order 44 s and recovery 240 s a run.
 
 The clean-clone ``.ci/run`` of commit 0cce0c5 passed every row but took 45 min 54 s, over the
 45-minute limit: 2,610 s for signoff/autreg.toml (2,431 s of it the rows, 179 s the faults) and
 106 s for the other four configurations. The run folders' spans add up to about 19,200 CPU
 seconds: regulation 8,858 (41 runs), trim 4,007 (34 runs), recovery 3,020, no_load 1,083, model
-998, brownout 616, function 369, supply_order 171 and the flow 78. The estimate missed the trim
-bench's coarse-threshold bisection (nine 120 ns transients in each of its 34 runs) and counted
-the machine at the speed of the faster runs. Two cuts followed, neither of which drops a
+998, brownout 616, function 369, supply_order 171 and the flow 78. The sum had left out the trim
+bench's coarse-threshold bisection (nine 120 ns transients in each of its 34 runs). Two cuts
+followed, neither of which drops a
 check:
 
 - A mismatch sample of the trim bench leaves out the 1.7 us transient of the tap settling,

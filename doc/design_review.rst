@@ -365,8 +365,8 @@ Fifth review: plan for the supplies, the drive and the whole macro
    * - P5
      - The output capacitor's strap resistance cannot fail on a capacitance-only extraction.
      - serious
-     - Not built: the output capacitor is still a schematic.
-     - open, for the drawn macro
+     - Not built: the output capacitor is still a schematic, so no row reads its straps yet.
+     - not built; no row stands for it until the output capacitor is drawn
    * - P6
      - The stretch efficiency needs about 1.5 pF of switched charge, not 2.0 pF.
      - minor

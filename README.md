@@ -96,7 +96,8 @@ The trim logic is clocked through the kit's integrated clock gate only during a 
 load. The no-load bench adds its idle power, from a 1 us deck of its synthesised netlist
 (Yosys ``write_spice``, in build/logic_netlist/), to the converter's. The regulation bench runs
 the logic in ngspice's d_cosim, which draws nothing, so the efficiency figures leave out its idle
-share of about 0.56 uW at tt, against about 1.9 mW of input at 1 mA (about 0.02 points of
+share of 0.56 uW at tt (no-load bench of the clean-clone CI run of commit e421b07, synthesis
+netlist at transistor level), against about 1.9 mW of input at 1 mA (about 0.02 points of
 efficiency).
 
 ## Layout
