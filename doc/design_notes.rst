@@ -1188,7 +1188,8 @@ for signoff/autreg.toml (1,846 s of rows, 155 s of faults). Its run folders add 
 brownout 569, function 408, supply_order 173 and the flow 73. Benches that the cuts did not
 touch also ran faster than in the run before (recovery by 15%, model by 22%, no_load by 29%),
 and the function bench 11% slower, so the machine's speed moved between the runs, and only
-about 1,800 to 2,500 of the 4,700 CPU seconds saved are the cuts'.
+about 1,800 to 2,500 of the 4,700 CPU seconds saved are the cuts'. The clean-clone run of
+commit b05c1af passed in 36 min 43 s.
 
 Trim logic power and reset
 --------------------------

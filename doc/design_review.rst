@@ -57,8 +57,8 @@ First review
        clean-clone ``.ci/run`` runs took 30 min 5 s and 41 min 3 s; with the drawn core a
        clean-clone runs of commits 221c31c, 758bd3d and 8c7dfae took 26 min 1 s, 26 min 33 s and
        24 min 24 s; with the model, logic and flow benches that of commit 4977a43 took 41 min 45 s,
-       and with the supply benches those of commits 0cce0c5 and e421b07 took 45 min 54 s and
-       35 min 20 s, the last clean-clone run)
+       and with the supply benches those of commits 0cce0c5, e421b07 and b05c1af took 45 min
+       54 s, 35 min 20 s and 36 min 43 s, the last clean-clone run)
      - The sampled rows run at the typical corner only. A mismatch run of the regulation bench
        skips the load step, and the divider current shortens the no-load skip period. The KLU
        solver and a shorter no-load run cut the whole run from 18,300 to 15,700 CPU-seconds, with

@@ -212,8 +212,10 @@ The clean-clone `.ci/run` of commit e421b07 took 35 min 20 s on 8 cores: 2,001 s
 signoff/autreg.toml (155 s of it the four planted faults), 43 s for core, 29 s for power_stage
 and 8 to 9 s each for gate_driver and phase_gen. The benches of signoff/autreg.toml took about
 14,500 CPU seconds. The run before it, of commit 0cce0c5, took 45 min 54 s; the design notes
-("CI time with the supplies") give the two cuts that followed. `.ci/run` prints the wall time of
-each configuration.
+("CI time with the supplies") give the two cuts that followed. The clean-clone run of commit
+b05c1af, whose only changes to a bench are the brownout bench's coarse stand-in read against the
+die's vss, passed in 36 min 43 s (2,082 s for signoff/autreg.toml). `.ci/run` prints the wall
+time of each configuration.
 
 ## Setting up and running
 
