@@ -108,13 +108,20 @@ otherwise.
      - 1.371
      - V
      - CI run
-   * - ripple
+   * - ripple, valley to the following peak
      - 0.1 to 1 mA
      - 25.6
-     - 62.1 (1 mA)
+     - 28 to 94 (3.0, 3.6 V)
      - 95.6
-     - mVpp
+     - mV
      - CI run
+   * - output peak to peak
+     - tt, 3.3 V, steady 1 mA
+     -
+     - 62.1
+     -
+     - mVpp
+     - CI run (regulation)
    * - efficiency at 1 mA
      - both supplies
      - 67.5
@@ -177,7 +184,8 @@ otherwise.
      - 0.025 to 0.085
      - 0.111
      - V
-     - CI run (regulation)
+     - CI run (regulation), read with the sign-off's damped integration (xmu 0.3), which lowers
+       the peaks of this ringing
    * - divider current at 1.35 V
      - from vout
      - 8.4
@@ -186,8 +194,8 @@ otherwise.
      - uA
      - model bench
    * - trim step at the output
-     - adjacent codes
-     - 4.52
+     - adjacent codes, largest
+     -
      -
      - 4.57
      - mV
@@ -288,19 +296,23 @@ Ripple and load step
 --------------------
 
 Ripple grows with the input, since each pulse moves the charge of (vin - 2 vout) on the flying
-capacitor: about 28 mVpp at 3.0 V, 62 mVpp at 3.3 V and 87 to 96 mVpp at 3.6 V at every corner
-(CI run). The output valley stays within 1.340 to 1.364 V across load, input and corner. A step
-from 0.1 to 1 mA with a 10 ns edge takes the output at most 22.0 mV below the valley before it,
-because the comparator acts within one clock.
+capacitor. The ripple figures of this datasheet are the largest rise of the output from a valley
+to the peak after it, between one pulse and the next (the transistor benches measure it from the
+lower of the two valleys beside that peak). From 0.1 to 1 mA this is 26 to 29 mV at 3.0 V and 91
+to 96 mV at 3.6 V over the corners (CI run). At 3.0 V the output's peak to peak is larger,
+because the skip pattern spreads the valleys (see the valley rows). At tt, 3.3 V and a steady
+1 mA the output's peak to peak is 62.1 mVpp (CI run). The output valley stays within 1.340 to
+1.364 V across load, input and corner. A step from 0.1 to 1 mA with a 10 ns edge takes the
+output at most 22.0 mV below the valley before it, because the comparator acts within one clock.
 
 .. image:: model_ripple.png
 
 The 1 ms record is from the model at tt and 3.3 V, with the load stepped between 0.1 and 1 mA
-every 100 us. Its largest ripple, 60.0 mVpp, is near that of the transistors at the same point
-(62.1 mVpp, CI run). At constant 1 mA the model's ripple reads 7 to 24% below the transistors'
-(model bench), since it has no package or wiring in the phase loops. Its undershoot is the worst
-of ten steps in each record, 14.5 to 22.0 mV, while the transistors' single step gives 4.1 to
-22.0 mV depending on where in the pulse pattern it lands.
+every 100 us. Its largest ripple, 60.0 mV, is near the transistors' peak to peak at the same
+point and a steady 1 mA (62.1 mVpp, CI run). At constant 1 mA the model's ripple reads 7 to 24%
+below the transistors' (model bench), since it has no package or wiring in the phase loops. Its
+undershoot is the worst of ten steps in each record, 14.5 to 22.0 mV, while the transistors'
+single step gives 4.1 to 22.0 mV depending on where in the pulse pattern it lands.
 
 Start-up and recovery
 ---------------------
@@ -329,12 +341,12 @@ Trim runs once at test, at 27 C and 3.3 V with trim_ref at 1.35 V:
 5. Read trim[4:0] and store it. At power-up, loading it through load and code_in gives the same
    trim with nothing added, and en rises at the same falling edge.
 
-The step between codes is 4.52 to 4.57 mV at the output and codes 0 to 31 span 1.288 to 1.429 V
-of output threshold, which covers the untrimmed error by 36.7 mV at three sigma. The search's
-logic passes its own bench around the model (5,939 checks, no failure), no output is unknown
-after reset (CI run), and the logic is placed and routed by the OpenROAD flow scripts with no
-violation and 10.12 ns of setup and 0.22 ns of hold slack at the slow and fast corners with a 5%
-derate (flow).
+The step between codes grows with the code, to at most 4.57 mV at the output, and codes 0 to 31
+span 1.288 to 1.429 V of output threshold, which covers the untrimmed error by 36.7 mV at three
+sigma. The search's logic passes its own bench around the model (5,939 checks, no failure), no
+output is unknown after reset (CI run), and the logic is placed and routed by the OpenROAD flow
+scripts with no violation and 10.12 ns of setup and 0.22 ns of hold slack at the slow and fast
+corners with a 5% derate (flow).
 
 Area
 ----
@@ -356,9 +368,9 @@ Each phase-1 interval draws a current pulse of a few nanoseconds from vin. On th
 (348 pF of thick-oxide MOS capacitance behind 2 ohm) damps the package loop, so that with the
 simulated board and package network the die's vin swings at most 0.111 V peak to peak against
 the die's vss at 1 mA (ff_cold, 3.6 V; 0.025 and 0.085 V at tt, 3.0 and 3.6 V; CI run,
-regulation bench's steady 1 mA window, extracted core). The board capacitor must sit next to the
-pin, and the package inductance should not exceed 2 nH on each of vin and
-vss.
+regulation bench's steady 1 mA window, extracted core), read with the sign-off's damped
+integration (xmu 0.3), which lowers the peaks of this ringing. The board capacitor must sit next
+to the pin, and the package inductance should not exceed 2 nH on each of vin and vss.
 
 vin and vddl may come up in either order. With en low, vout stays within 0.152 mV of
 0 V while they do, with trim_ref low or at 1.35 V, because the divider's select switches and the

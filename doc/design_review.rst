@@ -382,3 +382,22 @@ Fifth review: plan for the supplies, the drive and the whole macro
      - minor
      - The brownout bench counts only the charge that flows while both gates of a pair are on.
      - rows ``brownout_13`` and ``brownout_24``
+
+Datasheet against the runs
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - The datasheet gave 4.52 mV as the smallest trim step, called the valley-to-peak ripple
+       mVpp, and left out that the vin swing is read with damped integration.
+     - minor
+     - Datasheet and README reworded.
+     - rows ``trim_step``, ``ripple`` and ``vin_swing``

@@ -218,7 +218,7 @@ def main():
                      mark(f"{low:.4f}", low >= LIMITS["valley_low_v"]), mark(f"{high:.4f}", high <= LIMITS["valley_high_v"]),
                      mark(f"{drop:.1f}", drop <= LIMITS["undershoot_mv"])])
     text.append(table("Ripple records of 1 ms, load stepped between 0.1 and 1 mA every 100 us (model)",
-                      ["corner, input", "ripple (mVpp)", "valley min (V)", "valley max (V)", "undershoot (mV)"], rows))
+                      ["corner, input", "ripple (mV)", "valley min (V)", "valley max (V)", "undershoot (mV)"], rows))
     (out / "model_tables.rst").write_text("\n".join(text))
     print(f"model sweeps: {len(results)} model runs, written to {out}")
 
