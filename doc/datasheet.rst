@@ -297,13 +297,13 @@ Ripple and load step
 
 Ripple grows with the input, since each pulse moves the charge of (vin - 2 vout) on the flying
 capacitor. The ripple figures of this datasheet are the largest rise of the output from a valley
-to the peak after it, between one pulse and the next (the transistor benches measure it from the
-lower of the two valleys beside that peak). From 0.1 to 1 mA this is 26 to 29 mV at 3.0 V and 91
-to 96 mV at 3.6 V over the corners (CI run). At 3.0 V the output's peak to peak is larger,
-because the skip pattern spreads the valleys (see the valley rows). At tt, 3.3 V and a steady
-1 mA the output's peak to peak is 62.1 mVpp (CI run). The output valley stays within 1.340 to
-1.364 V across load, input and corner. A step from 0.1 to 1 mA with a 10 ns edge takes the
-output at most 22.0 mV below the valley before it, because the comparator acts within one clock.
+to the peak after it (the transistor benches measure it from the lower of the two valleys beside
+that peak). From 0.1 to 1 mA this is 26 to 29 mV at 3.0 V and 91 to 96 mV at 3.6 V over the
+corners (CI run). At 3.0 V the output's peak to peak is larger, because the skip pattern spreads
+the valleys (see the valley rows). At tt, 3.3 V and a steady 1 mA the output's peak to peak is
+62.1 mVpp (CI run). The output valley stays within 1.340 to 1.364 V across load, input and
+corner. A step from 0.1 to 1 mA with a 10 ns edge takes the output at most 22.0 mV below the
+valley before it, because the comparator acts within one clock.
 
 .. image:: model_ripple.png
 
